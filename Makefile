@@ -1,7 +1,8 @@
 # far: the self-calibrating 200 kOhm floating active resistor (SKY130).
 #   make trim     the main job: the whole circuit powers up and trims itself at tt_1v80_27C
-#   make test     the tests: pytest, then the sign-off run whole on signoff/far.toml
+#   make test     the tests: pytest, then the sign-off run whole on signoff/far.toml and far_core.toml
 #   make cosim    the search logic as a Verilator library for ngspice's d_cosim
+#   make layout   far_core's layout from its Magic script (build/layout/far_core.gds)
 #   make crossings   longer sweeps, outside CI; their results, failures too, go to runs/
 #   make plots       the datasheet's plots (doc/img) from the last sign-off run
 SHELL := /bin/bash
@@ -18,15 +19,17 @@ setup:
 
 include rtl/Makefile.inc
 include flow/Makefile.inc
+include layout/Makefile.inc
 
-trim: setup cosim
+trim: setup cosim layout
 	signoff sim signoff/far.toml trim --corner tt_1v80_27C
 
-pytest: setup cosim
+pytest: setup cosim layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup cosim
+signoff: setup cosim layout
 	signoff run signoff/far.toml
+	signoff run signoff/far_core.toml
 
 test: pytest signoff
 
@@ -38,7 +41,7 @@ check-generated:
 	$(PYTHON) tools/gen_far_dac.py && git diff --exit-code cells/far_dac.spice
 
 # the core's and the trim's benches at the specification's crossings (recorded in runs/)
-crossings: setup cosim
+crossings: setup cosim layout
 	sh tools/sweep.sh crossings
 
 # the datasheet's plots, from build/signoff/far/spec (run `make signoff` first); matplotlib only here

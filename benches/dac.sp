@@ -1,39 +1,60 @@
-* far_dac bench: far_bias + far_dac, all 64 codes, both outputs into the core's T_O diodes
-* IBIAS 1.0 uA from a bench PMOS mirror (W/L 8/16) through 10 kOhm; IB_DAC of far_bias feeds far_dac's IB;
-* IBN_CORE and IBN_CMP load on nfet_01v8 W/L 1/4 diodes; IO_A, IO_B on nfet_01v8 W/L 1/8 diodes
-* through 0 V ammeters (their DC value lifts the output for the compliance and rout runs).
-* D0..D5 from sky130_fd_sc_hd__buf_1 driven by PWL sources (2 ns edges) through 2 kOhm; the .op loop
-* sets each source's DC value, the PWL runs in the transient at the end (code 31 -> 32 -> 31).
-* Prints: io_min_ua (code 0), io_max_ua (code 63), lsb_min_na, lsb_max_na (both outputs, 63 steps),
-* ab_err_pct, rout_gohm (IO_A at code 63, output at 0.9 V), comp_pct (IO_A change from 0.9 to 1.0 V at
-* code 63), idd_ua (far_dac + far_bias supply at code 32, outputs included), idd_int_ua (the same
-* less the two outputs), io_*_ib08_ua / io_*_ib12_ua (codes 0 and 63 at IBIAS 0.8 and 1.2 uA),
-* settle_us (IO_A within 0.5 LSB after the 31 -> 32 edge).
+* dac: far_dac with far_bias over its codes, into the core's T_O loads
+* ============================================================================
+* dac.sp                     DAC range, steps, compliance and code settling
+* ============================================================================
 
+* ---- supplies ----------------------------------------------------------------
 Vdd  vdd  0 {vdd}
 Vddl vddl 0 {vdd}
-* ---- bias: 1.0 uA into IBIAS from a PMOS mirror on the bench supply, through 10 kOhm ----
+
+* ---- bias: 1.0 uA into IBIAS from a PMOS mirror, through 10 kOhm -------------
 Ibias pbd 0 dc 1u
 XPb1  pbd pbd vddl vddl sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPb2  nib pbd vddl vddl sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Rib   nib  ibias 10k
-Xbias ibias ibdac ibc ibm vdd 0 far_bias
+Xbias ibias ibdac ibc ibm ibnl vdd 0 far_bias
+* a diode stands for far_null's reference, the next stage of IBN_NULL (0.1 uA)
+Xlnl ibnl ibnl 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * next stages' bias diodes (core, comparator)
 Xlc ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xlm ibm ibm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- DAC ----
+
+* ---- DAC and its loads -------------------------------------------------------
 Xdac d0 d1 d2 d3 d4 d5 dh ibdac ioa iob vdd 0 far_dac
+* ammeters; their DC value lifts an output for the compliance and rout runs
 Vsa ioa la dc 0 ac 0
 Vsb iob lb dc 0
-XTOa la la 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTOb lb lb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- code inputs: PWL sources, 2 kOhm, kit buffers; transient steps code 31 -> 32 at 5 us, back at 25 us ----
-Vp0 p0 0 dc 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 25u 0 25.002u {vdd})
-Vp1 p1 0 dc 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 25u 0 25.002u {vdd})
-Vp2 p2 0 dc 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 25u 0 25.002u {vdd})
-Vp3 p3 0 dc 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 25u 0 25.002u {vdd})
-Vp4 p4 0 dc 0 pwl(0 {vdd} 5u {vdd} 5.002u 0 25u 0 25.002u {vdd})
-Vp5 p5 0 dc 0 pwl(0 0 5u 0 5.002u {vdd} 25u {vdd} 25.002u 0)
+* copies of far_sqrt's T_O diodes
+XTOa la la 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTOb lb lb 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the averager's input pair (far_fgavg's G2 devices) as gate loads; channel at VSS, which is at
+* least their real capacitance
+XGa1 0 la 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XGa2 0 la 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XGb1 0 lb 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XGb2 0 lb 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ---- code inputs: PWL, 2 kOhm, kit buffers -----------------------------------
+* The control block sets the DC values. The transient holds each code of the sequence
+* 31 32 31 16 15 16 48 47 48 0 63 0 8 7 8 32 for 2.5 us, with 2 ns edges.
+Vp0 p0 0 dc 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0 5u 0 5.002u {vdd} 7.5u {vdd} 7.502u 0
++ 10u 0 10.002u {vdd} 12.5u {vdd} 12.502u 0 17.5u 0 17.502u {vdd} 20u {vdd} 20.002u 0
++ 25u 0 25.002u {vdd} 27.5u {vdd} 27.502u 0 32.5u 0 32.502u {vdd} 35u {vdd} 35.002u 0)
+Vp1 p1 0 dc 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0 5u 0 5.002u {vdd} 7.5u {vdd} 7.502u 0
++ 10u 0 10.002u {vdd} 12.5u {vdd} 12.502u 0 17.5u 0 17.502u {vdd} 20u {vdd} 20.002u 0
++ 25u 0 25.002u {vdd} 27.5u {vdd} 27.502u 0 32.5u 0 32.502u {vdd} 35u {vdd} 35.002u 0)
+Vp2 p2 0 dc 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0 5u 0 5.002u {vdd} 7.5u {vdd} 7.502u 0
++ 10u 0 10.002u {vdd} 12.5u {vdd} 12.502u 0 17.5u 0 17.502u {vdd} 20u {vdd} 20.002u 0
++ 25u 0 25.002u {vdd} 27.5u {vdd} 27.502u 0 32.5u 0 32.502u {vdd} 35u {vdd} 35.002u 0)
+Vp3 p3 0 dc 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0 5u 0 5.002u {vdd} 7.5u {vdd} 7.502u 0
++ 10u 0 10.002u {vdd} 12.5u {vdd} 12.502u 0 17.5u 0 17.502u {vdd} 20u {vdd} 20.002u 0
++ 25u 0 25.002u {vdd} 27.5u {vdd} 27.502u 0 30u 0 30.002u {vdd} 32.5u {vdd} 32.502u 0
++ 35u 0 35.002u {vdd} 37.5u {vdd} 37.502u 0)
+Vp4 p4 0 dc 0 pwl(0 {vdd} 2.5u {vdd} 2.502u 0 5u 0 5.002u {vdd} 10u {vdd} 10.002u 0
++ 12.5u 0 12.502u {vdd} 17.5u {vdd} 17.502u 0 20u 0 20.002u {vdd} 22.5u {vdd} 22.502u 0
++ 25u 0 25.002u {vdd} 27.5u {vdd} 27.502u 0)
+Vp5 p5 0 dc 0 pwl(0 0 2.5u 0 2.502u {vdd} 5u {vdd} 5.002u 0 15u 0 15.002u {vdd}
++ 22.5u {vdd} 22.502u 0 25u 0 25.002u {vdd} 27.5u {vdd} 27.502u 0 37.5u 0 37.502u {vdd})
 Rp0 p0 a0 2k
 Rp1 p1 a1 2k
 Rp2 p2 a2 2k
@@ -46,15 +67,17 @@ Xb2 a2 0 0 vddl vddl d2 sky130_fd_sc_hd__buf_1
 Xb3 a3 0 0 vddl vddl d3 sky130_fd_sc_hd__buf_1
 Xb4 a4 0 0 vddl vddl d4 sky130_fd_sc_hd__buf_1
 Xb5 a5 0 0 vddl vddl d5 sky130_fd_sc_hd__buf_1
-* the half step DH: off for the code sweep, on once at code 0
+* the half step DH: off for the code sweep and the transient, on once at code 0
 Vph ph 0 dc 0
 Rph ph ah 2k
 Xbh ah 0 0 vddl vddl dh sky130_fd_sc_hd__buf_1
+
 .options reltol=1e-6 abstol=1e-16 vntol=1e-9 method=gear
 
 .control
 set num_threads=1
-* results live in the const plot (made before any analysis, written by index); -1 = not measured
+
+* ---- results: in the const plot, written by index; -1 = not measured --------
 let ia = vector(64)*0 - 1
 let ib = vector(64)*0 - 1
 let vd = vector(2)*0 - 1
@@ -71,8 +94,15 @@ let imax08 = vector(2)*0 - 1
 let imax12 = vector(2)*0 - 1
 let imin08 = vector(2)*0 - 1
 let imin12 = vector(2)*0 - 1
-let tset = vector(2)*0 - 1
 let nfail = vector(2)*0
+compose seq values 31 32 31 16 15 16 48 47 48 0 63 0 8 7 8 32
+let hold = 2.5u
+let nseq = length(seq)
+* settling time of each held code (the edge into it), both outputs; -1 = no point in its hold
+let tq = vector(nseq)*0 - 1
+let th = vector(nseq)*0 - 1
+
+* ---- every code at DC -------------------------------------------------------
 op
 let vd[0] = v(vdd)
 let c = 0
@@ -114,7 +144,8 @@ while c < 64
   end
   let c = c + 1
 end
-* ---- code 63 (still set): output A lifted to 0.9 V and 1.0 V by its ammeter's DC value ----
+
+* ---- code 63 (still set): output A lifted to 0.9 V and 1.0 V by its ammeter -
 let va = 0.9 - vla[0]
 alter vsa dc = $&va
 destroy all
@@ -133,7 +164,8 @@ op
 let v10[0] = v(ioa)
 let i10[0] = i(vsa)
 alter vsa dc = 0
-* ---- IBIAS at 0.8 and 1.2 uA: code 63 (still set), then code 0 ----
+
+* ---- IBIAS at 0.8 and 1.2 uA: code 63 (still set), then code 0 ---------------
 alter ibias dc = 0.8u
 destroy all
 op
@@ -156,65 +188,88 @@ destroy all
 op
 let imin08[0] = i(vsa)
 alter ibias dc = 1u
-* ---- the half step: code 0 with DH on ----
+
+* ---- the half step: code 0 with DH on ----------------------------------------
 let vh = vd[0]
 alter vph dc = $&vh
 destroy all
 op
 let ihalf[0] = i(vsa)
 alter vph dc = 0
-* ---- transient: the PWL inputs step code 31 -> 32 at 5 us (major carry) ----
+
+* ---- settling measures ------------------------------------------------------
+* settle: the last time in (t0, t1] at which x lies more than band from x0, less t0 (0 if none)
+define settle(t, x, x0, band, t0, t1) vecmax((t gt t0)*(t le t1)*(abs(x - x0) gt band)*(t - t0))
+* inside: 1 when t holds a point in (t0, t1]
+define inside(t, t0, t1) vecmax((t gt t0)*(t le t1))
+* larger: the larger of two vectors, point by point
+define larger(a, b) a + (b gt a)*(b - a)
+
+* ---- transient: the PWL code sequence ----------------------------------------
+* The final value of each held code is its DC current above. A code's settling time is the last
+* time in its hold at which either output lies outside the band around it; a code that never
+* settles gets nearly the whole hold.
 destroy all
-tran 20n 20u
-* final values: IO_A averaged over 4-5 us (code 31) and 18-20 us (code 32)
+tran 10n 40u
 let tt = time
-let ia_t = i(vsa)
-let n = length(tt)
-let s31 = 0
-let n31 = 0
-let s32 = 0
-let n32 = 0
-let j = 0
-while j < n
-  if tt[j] >= 4u
-    if tt[j] <= 5u
-      let s31 = s31 + ia_t[j]
-      let n31 = n31 + 1
+let ta = i(vsa)
+let tb = i(vsb)
+let quarter = (ia[63] - ia[0])/63/4
+let half = 2*quarter
+let w = 1
+while w < nseq
+  let code = seq[w]
+  let start = w*hold
+  let stop = start + hold
+  let err = larger(abs(ta - ia[code]), abs(tb - ib[code]))
+  if inside(tt, start, stop) > 0
+    let tq[w] = settle(tt, err, 0, quarter, start, stop)
+    let th[w] = settle(tt, err, 0, half, start, stop)
+  end
+  let w = w + 1
+end
+* the code the buffers held in each hold's second half must be the sequence's
+let w = 0
+while w < nseq
+  let late = (tt gt (w + 0.5)*hold)*(tt le (w + 1)*hold)
+  let n = vecmax(late)*mean(late)
+  if n > 0
+    let held = 0
+    let held = held + floor(mean(late*(v(d0) gt vd[0]/2))/n + 0.5)
+    let held = held + 2*floor(mean(late*(v(d1) gt vd[0]/2))/n + 0.5)
+    let held = held + 4*floor(mean(late*(v(d2) gt vd[0]/2))/n + 0.5)
+    let held = held + 8*floor(mean(late*(v(d3) gt vd[0]/2))/n + 0.5)
+    let held = held + 16*floor(mean(late*(v(d4) gt vd[0]/2))/n + 0.5)
+    let held = held + 32*floor(mean(late*(v(d5) gt vd[0]/2))/n + 0.5)
+    if held ne seq[w]
+      let nfail[0] = nfail[0] + 1
     end
+  else
+    let nfail[0] = nfail[0] + 1
   end
-  if tt[j] >= 18u
-    let s32 = s32 + ia_t[j]
-    let n32 = n32 + 1
+  let w = w + 1
+end
+
+* the worst edge
+let sq = -1
+let sh = -1
+let wq = 0
+let w = 1
+while w < nseq
+  if tq[w] < 0
+    let nfail[0] = nfail[0] + 1
   end
-  let j = j + 1
-end
-let ia31 = -1
-let ia32 = -1
-if n31 > 0
-  let ia31 = s31/n31
-end
-if n32 > 0
-  let ia32 = s32/n32
-end
-* settling: last time after the edge that IO_A is outside +-0.5 LSB of its code-32 value
-let tol = abs(ia32 - ia31)/2
-let tset[0] = 0
-let j = 0
-while j < n
-  if tt[j] > 5u
-    if abs(ia_t[j] - ia32) > tol
-      let tset[0] = tt[j] - 5u
-    end
+  if tq[w] > sq
+    let sq = tq[w]
+    let wq = w
   end
-  let j = j + 1
+  if th[w] > sh
+    let sh = th[w]
+  end
+  let w = w + 1
 end
-if ia31 <= 0
-  let nfail[0] = nfail[0] + 1
-end
-if ia32 <= ia31
-  let nfail[0] = nfail[0] + 1
-end
-* ---- figures ----
+
+* ---- figures -----------------------------------------------------------------
 let c = 0
 let lmin = 1
 let lmax = -1
@@ -272,6 +327,9 @@ end
 if ihalf[0] <= 0
   let nfail[0] = nfail[0] + 1
 end
+if quarter <= 0
+  let nfail[0] = nfail[0] + 1
+end
 if nfail[0] > 0
   echo "ERROR: $&nfail figures not measured"
   quit 1
@@ -289,7 +347,10 @@ let io_min_ib08_ua = imin08[0]*1e6
 let io_max_ib08_ua = imax08[0]*1e6
 let io_min_ib12_ua = imin12[0]*1e6
 let io_max_ib12_ua = imax12[0]*1e6
-let settle_us = tset[0]*1e6
+let settle_us = sh*1e6
+let settle_q_us = sq*1e6
+let settle_q_from = seq[wq-1]
+let settle_q_to = seq[wq]
 let half_na = (ihalf[0] - ia[0])*1e9
 let v_lo = v09[0]
 let v_hi = v10[0]
@@ -309,6 +370,9 @@ echo "io_max_ib08_ua = $&io_max_ib08_ua"
 echo "io_min_ib12_ua = $&io_min_ib12_ua"
 echo "io_max_ib12_ua = $&io_max_ib12_ua"
 echo "settle_us = $&settle_us"
+echo "settle_q_us = $&settle_q_us"
+echo "settle_q_from = $&settle_q_from"
+echo "settle_q_to = $&settle_q_to"
 echo "half_na = $&half_na"
 .endc
 .end

@@ -16,7 +16,9 @@
 * ---- the probed copy's drive: own bias and DAC (code from the rig's buffers), pins xc, yc through 1 kOhm
 Ibiasc vddl nibc dc 1u
 Ribc   nibc ibiasc 10k
-Xbiasc ibiasc ibdacc ibcc ibmc vdd 0 far_bias
+Xbiasc ibiasc ibdacc ibcc ibmc ibnlc vdd 0 far_bias
+* a diode stands for far_null's reference, the next stage of IBN_NULL (0.1 uA)
+Xlnlc ibnlc ibnlc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 Xlmc ibmc ibmc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdacc d0 d1 d2 d3 d4 d5 dh ibdacc ioac iobc vdd 0 far_dac
 Exc xsc cm sw 0 0.5
@@ -30,12 +32,12 @@ XQSQ xc yc f_sa f_sb ibcc vdd 0 far_squarer
 XQSA f_sa r_sa ioac dta f_aa r_aa goa ibcc vdd 0 far_sqrt
 XQSB f_sb r_sb iobc dtb f_ab r_ab gob ibcc vdd 0 far_sqrt
 XQCP f_aa goa f_ab gob dta dtb xc yc vcn vcp vdd 0 far_cpass
-XQNB ibcc ibcc 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XQNVP vcp ibcc 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XQPVP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQPVN vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQNVN1 vcn vcn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=13 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cw_NB ibcc 0 5f $ wire load estimate, remove when drawn (as in far_core)
+XQNBA ibcc ibcc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQNBB ibcc ibcc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQNVP vcp ibcc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XQPVP vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQPVN vcn vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQNVN1 vcn vcn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=13 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * ---- probes: V from f to r (0 V at DC), I into f (0 A at DC)
 Vpsa f_sa r_sa dc 0 ac 0

@@ -1,64 +1,58 @@
-* startup: the analog blocks of far from a 10 us supply ramp with no operating point (uic)
-* far_bias, far_dac, far_core, far_trimsw (normal: TRIM = PH = 0) and far_cmp (ON high, CLK and CMP_EN
-* low: latch in reset) wired as in far_top, every node at 0 V at t = 0, VDD ramping 0 -> vdd in 10 us.
-* The code (param code, 32) reaches the DAC through kit buffers on the ramped supply, their inputs from
-* the same ramp (scaled by each bit) behind 2 kOhm. TRIM, TRIMB, PH, PHB, ON, CLK and CMP_EN come from
-* kit cells on the ramped supply. IBIAS is 1.0 uA from a kit pfet mirror on a steady bench supply
-* (the reference is up before the IP), behind 10 kOhm; IREF the same, open in normal mode; INA and
-* INB fed 1.0 uA each from the same mirror (the comparator's inputs at their use). X and Y sit
-* at 0.9 V through 1 kOhm each; VTRIM_HI/LO 1.0/0.8 V through 1 kOhm.
-* Watched: every bias node of far_bias, far_dac (IB, the filtered rails VGF, VCF, the outputs IO_A,
-* IO_B), far_core (IBN's diode gate, VCP, VCN, the squarer's S and drains, each half's M, GOUT and
-* follower gate GP, the averagers' mirror gates, the current-pass PMOS diodes PP, QQ), the comparator's
-* bias (IBN, NB), its inputs and tail, and the VDD current. A quantity's final value is its value at 60 us; it is settled from
-* the first time point after its last excursion outside +-1% of that value. The sources carry their
-* final values as DC values, and an operating point of the same circuit is solved first: each final
-* node voltage must lie within the same 1% of the operating point's (the ramp found the state the
-* circuit is designed for, not a zero-current one), or the run fails.
-* Prints settle_us (latest settling time over the watched quantities, from the time VDD crosses 90% of
-* its final value), last_node (the index of the latest, in the order of the list below) and, as
-* comment lines, each quantity's settling time. The run fails if any quantity is missing, or still
-* moves by more than 0.1% of its value over the last 15 us (run too short for a final value), or
-* ends away from the operating point.
-.param code = 32
+* startup: far's analog blocks from a 10 us supply ramp, no operating point
+* ============================================================================
+* startup.sp                 bias start-up from a supply ramp
+* ============================================================================
+.param code  = 32
+.param ncode = 32
 .param b0 = {code - 2*floor(code/2)}
 .param b1 = {floor(code/2) - 2*floor(code/4)}
 .param b2 = {floor(code/4) - 2*floor(code/8)}
 .param b3 = {floor(code/8) - 2*floor(code/16)}
 .param b4 = {floor(code/16) - 2*floor(code/32)}
 .param b5 = {floor(code/32)}
+.param u0 = {ncode - 2*floor(ncode/2)}
+.param u1 = {floor(ncode/2) - 2*floor(ncode/4)}
+.param u2 = {floor(ncode/4) - 2*floor(ncode/8)}
+.param u3 = {floor(ncode/8) - 2*floor(ncode/16)}
+.param u4 = {floor(ncode/16) - 2*floor(ncode/32)}
+.param u5 = {floor(ncode/32)}
+.include cells/far_null.spice
 
-* supply ramp; an ammeter in series for the IP's current
+* ---- supplies ----------------------------------------------------------------
+* the IP's supply ramps 0 -> vdd in 10 us, every node at 0 V at t = 0 (uic)
 Vdd  vdds 0 dc {vdd} PWL(0 0 10u {vdd})
 Vidd vdds vdd 0
-* steady bench supply for the reference currents and the load stages
+* the reference is up before the IP: its mirror and the load stages on a steady supply
 Vddl vddl 0 {vdd}
 
-* IBIAS and IREF: 1.0 uA from a kit pfet mirror (compliance to about vdd - 0.3 V)
+* ---- IBIAS, IREF and the comparator's inputs: 1.0 uA each ---------------------
+* kit pfet mirror, compliant to about vdd - 0.3 V
 Iref0 pref 0 1u
 XPR0 pref pref vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPR1 nib  pref vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPR2 iref pref vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the comparator's inputs fed 1.0 uA each, as the trim feeds them (IREF and a core output): with ON
-* high and the inputs open (the switches are off in normal mode) the input diodes discharge by leakage
-* for tens of us and carry the preamp's tail, and so the VDD current, with them
+* INA and INB fed as the trim feeds them (IREF and a core output). Left open, as the switches leave them
+* in normal mode, the input diodes discharge by leakage for tens of us, and the preamp's tail and the
+* VDD current follow them.
 XPR3 ina  pref vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPR4 inb  pref vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Rib nib ibias 10k
 
-* X and Y at 0.9 V through 1 kOhm; ammeters at the sources
+* ---- terminals and trim levels ------------------------------------------------
+* X and Y at 0.9 V through 1 kOhm, ammeters at the sources
 Vcm cm 0 0.9
 Vax cm xs 0
 Vay cm ys 0
-Rx xs x 1k
-Ry ys y 1k
-* trim levels (unused in normal mode)
+Rx  xs x 1k
+Ry  ys y 1k
+* unused in normal mode
 Vhi hip 0 1.0
 Rhi hip vhi 1k
 Vlo lop 0 0.8
 Rlo lop vlo 1k
 
-* the code through kit buffers on the ramped supply, inputs from the same ramp
+* ---- DAC code: kit buffers on the ramped supply ------------------------------
+* inputs from the same ramp, scaled by each bit, behind 2 kOhm
 Vp0 p0 0 dc {b0*vdd} PWL(0 0 10u {b0*vdd})
 Vp1 p1 0 dc {b1*vdd} PWL(0 0 10u {b1*vdd})
 Vp2 p2 0 dc {b2*vdd} PWL(0 0 10u {b2*vdd})
@@ -77,64 +71,96 @@ Xb2 a2 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_1
 Xb3 a3 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_1
 Xb4 a4 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_1
 Xb5 a5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_1
-* the DAC's half step off (as during a search)
-Vph ph 0 0
-Rph ph ah 2k
+* half step off, as during a search
+Vhs hs 0 0
+Rhs hs ah 2k
 Xbh ah 0 0 vdd vdd dh sky130_fd_sc_hd__buf_1
 
-* control levels from kit cells on the ramped supply: TRIM = PH = 0 (normal mode), ON = 1, CLK = 0,
-* CMP_EN = 0; their inputs are held at 0 V or at the ramp behind 2 kOhm
-Rlo0 0 zl 2k
-Rhi0 vdd zh 2k
-Xtr  zl 0 0 vdd vdd trim  sky130_fd_sc_hd__buf_1
-Xtrb trim 0 0 vdd vdd trimb sky130_fd_sc_hd__inv_1
-Xph  zl 0 0 vdd vdd ph    sky130_fd_sc_hd__buf_1
-Xphb ph 0 0 vdd vdd phb   sky130_fd_sc_hd__inv_1
-Xon  zh 0 0 vdd vdd on    sky130_fd_sc_hd__buf_1
-Xck  zl 0 0 vdd vdd clk   sky130_fd_sc_hd__buf_2
-Xce  zl 0 0 vdd vdd cmpen sky130_fd_sc_hd__buf_1
+* ---- null code: kit buffers on the ramped supply, the reset code -------------
+Vq0 q0 0 dc {u0*vdd} PWL(0 0 10u {u0*vdd})
+Vq1 q1 0 dc {u1*vdd} PWL(0 0 10u {u1*vdd})
+Vq2 q2 0 dc {u2*vdd} PWL(0 0 10u {u2*vdd})
+Vq3 q3 0 dc {u3*vdd} PWL(0 0 10u {u3*vdd})
+Vq4 q4 0 dc {u4*vdd} PWL(0 0 10u {u4*vdd})
+Vq5 q5 0 dc {u5*vdd} PWL(0 0 10u {u5*vdd})
+Rq0 q0 e0 2k
+Rq1 q1 e1 2k
+Rq2 q2 e2 2k
+Rq3 q3 e3 2k
+Rq4 q4 e4 2k
+Rq5 q5 e5 2k
+Xn0 e0 0 0 vdd vdd n0 sky130_fd_sc_hd__buf_1
+Xn1 e1 0 0 vdd vdd n1 sky130_fd_sc_hd__buf_1
+Xn2 e2 0 0 vdd vdd n2 sky130_fd_sc_hd__buf_1
+Xn3 e3 0 0 vdd vdd n3 sky130_fd_sc_hd__buf_1
+Xn4 e4 0 0 vdd vdd n4 sky130_fd_sc_hd__buf_1
+Xn5 e5 0 0 vdd vdd n5 sky130_fd_sc_hd__buf_1
 
-* the analog blocks, wired as in far_top
-Xbias ibias ibd ibc ibm vdd 0 far_bias
+* ---- control levels: kit cells on the ramped supply --------------------------
+* normal mode: TRIM = PH = NUL = 0, ON = 1, CLK = CMP_EN = 0 (the latch in reset)
+Rlo0 0   zl 2k
+Rhi0 vdd zh 2k
+Xtr  zl   0 0 vdd vdd trim  sky130_fd_sc_hd__buf_1
+Xtrb trim 0 0 vdd vdd trimb sky130_fd_sc_hd__inv_1
+Xph  zl   0 0 vdd vdd ph    sky130_fd_sc_hd__buf_1
+Xphb ph   0 0 vdd vdd phb   sky130_fd_sc_hd__inv_1
+Xnu  zl   0 0 vdd vdd nul   sky130_fd_sc_hd__buf_1
+Xnub nul  0 0 vdd vdd nulb  sky130_fd_sc_hd__inv_1
+Xon  zh   0 0 vdd vdd on    sky130_fd_sc_hd__buf_1
+Xck  zl   0 0 vdd vdd clk   sky130_fd_sc_hd__buf_2
+Xce  zl   0 0 vdd vdd cmpen sky130_fd_sc_hd__buf_1
+
+* ---- analog blocks, wired as in far_top --------------------------------------
+Xbias ibias ibd ibc ibm ibu vdd 0 far_bias
 Xdac  d0 d1 d2 d3 d4 d5 dh ibd ioa iob vdd 0 far_dac
 Xcore xg yg xo yo ioa iob ibc vdd 0 far_core
-Xsw   x y xg yg xo yo vhi vlo ina inb iref trim trimb ph phb vdd 0 far_trimsw
+Xnul  n0 n1 n2 n3 n4 n5 xo yo ibu vdd 0 far_null
+Xsw   x y xg yg xo yo vhi vlo ina inb iref trim trimb ph phb nul nulb vdd 0 far_trimsw
 Xcmp  ina inb clk cmpen on cmp ibm vdd 0 far_cmp
 * CMP's next stage
 Xlq cmp 0 0 vdd vdd cmpq sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-set qs = ( v(ibias) v(ibd) v(ibc) v(ibm) v(xbias.vgp) v(xbias.vcn) v(xdac.vgf) v(xdac.vcf) v(ioa) v(iob) v(xcore.vcp) v(xcore.vcn) v(xcore.xsq.s) v(xcore.da) v(xcore.db) v(xcore.ma) v(xcore.mb) v(xcore.goa) v(xcore.gob) v(xcore.xsa.gp) v(xcore.xsb.gp) v(xcore.xsa.xavg.pd) v(xcore.xsb.xavg.pd) v(xcore.xcp.pp) v(xcore.xcp.qq) v(xcmp.nb) v(ina) v(inb) v(xcmp.tail) i(vidd) )
-* results live in the const plot (made before the first analysis, written by index)
+
+* ---- watched quantities ------------------------------------------------------
+* every bias node of far_bias, far_dac, far_core, far_null and the comparator, the comparator's inputs
+* and tail, and the VDD current last; last_node is an index into this list
+set qs = ( v(ibias) v(ibd) v(ibc) v(ibm) v(ibu) v(xbias.vgp) v(xbias.vcn) v(xdac.vgf) v(xdac.vcf) v(ioa) v(iob) v(xcore.vcp) v(xcore.vcn) v(xcore.xsq.s) v(xcore.da) v(xcore.db) v(xcore.ma) v(xcore.mb) v(xcore.goa) v(xcore.gob) v(xcore.xsa.gp) v(xcore.xsb.gp) v(xcore.xsa.xavg.pd) v(xcore.xsb.xavg.pd) v(xcore.xcp.pp) v(xcore.xcp.qq) v(xnul.vgn) v(xnul.vgp) v(xnul.vcp) v(xcmp.nb) v(ina) v(inb) v(xcmp.tail) i(vidd) )
+save v(vdd) i(vidd) v(ibias) v(ibd) v(ibc) v(ibm) v(ibu) v(xbias.vgp) v(xbias.vcn) v(xdac.vgf) v(xdac.vcf)
++ v(ioa) v(iob) v(xcore.vcp) v(xcore.vcn) v(xcore.xsq.s) v(xcore.da) v(xcore.db) v(xcore.ma) v(xcore.mb)
++ v(xcore.goa) v(xcore.gob) v(xcore.xsa.gp) v(xcore.xsb.gp) v(xcore.xsa.xavg.pd) v(xcore.xsb.xavg.pd)
++ v(xcore.xcp.pp) v(xcore.xcp.qq) v(xnul.vgn) v(xnul.vgp) v(xnul.vcp) v(xcmp.nb) v(ina) v(inb) v(xcmp.tail)
+
+* ---- results in the const plot, made before the first analysis --------------
 let opv = vector(40)*0 - 1e30
 let settle = -1
 let lastk = -1
 let k = 0
 let nbad = 0
 let t90 = 0
-* the VDD current (last in the list) is not compared with the operating point: there the comparator's
-* SR latch, whose inputs are both held low in reset, sits metastable and draws crowbar current
 let nq = $#qs
-save v(vdd) i(vidd) v(ibias) v(ibd) v(ibc) v(ibm) v(xbias.vgp) v(xbias.vcn) v(xdac.vgf) v(xdac.vcf)
-+ v(ioa) v(iob) v(xcore.vcp) v(xcore.vcn) v(xcore.xsq.s) v(xcore.da) v(xcore.db) v(xcore.ma) v(xcore.mb)
-+ v(xcore.goa) v(xcore.gob) v(xcore.xsa.gp) v(xcore.xsb.gp) v(xcore.xsa.xavg.pd) v(xcore.xsb.xavg.pd)
-+ v(xcore.xcp.pp) v(xcore.xcp.qq) v(xcmp.nb) v(ina) v(inb) v(xcmp.tail)
-* the operating point, for the check of the state reached
+
+* ---- operating point: the state the circuit is designed for -----------------
+* the sources' DC values are their final values; each final node voltage must lie within 1% of it,
+* so that a ramp ending in a zero-current state fails
 op
 foreach q $qs
   let opv[k] = $q
   let k[0] = k + 1
 end
-* the ramp, every node at 0 V; gear at 2 ns steps: before far_sqrt's follower loop was compensated,
-* trap at 20 ns or 1 ns steps held a 41 MHz ring in that loop at ff_1v98_0C which trap at 0.25 ns
-* showed decaying by 3 us after the 90% point (with the compensated loop trap at 20 ns settles too)
+
+* ---- the ramp ----------------------------------------------------------------
+* gear at 2 ns steps: before far_sqrt's follower loop was compensated, trap at 20 ns or 1 ns steps held
+* a 41 MHz ring in that loop at ff_1v98_0C which trap at 0.25 ns showed decaying by 3 us after the 90%
+* point (with the compensated loop trap at 20 ns settles too)
 option method=gear
 tran 2n 60u 0 2n uic
 let n = length(time)
 let ix = vector(n)
 let vfin = v(vdd)[n-1]
-* the supply's 90% point, interpolated
+
+* ---- the supply's 90% point, interpolated ------------------------------------
 let j = 0
 while v(vdd)[j] < 0.9*vfin
   let j = j + 1
@@ -148,7 +174,12 @@ if t90 < 8.5u or t90 > 9.5u
   echo "error: the supply's 90% point was not found"
   quit 1
 end
-* index of the sample 15 us before the end, for the check that the run is long enough
+
+* ---- settling of each quantity -----------------------------------------------
+* final value: the value at 60 us; settled from the first time point after the last excursion outside
+* +-1% of it. A quantity that still moves by 0.1% of its value over the last 15 us fails (run too
+* short). The VDD current is not held to the operating point: there the comparator's SR latch, both
+* inputs low in reset, sits metastable and draws crowbar current.
 let kq = 0
 while time[kq] < 45u
   let kq = kq + 1
@@ -191,6 +222,8 @@ foreach q $qs
   end
   let k[0] = k + 1
 end
+
+* ---- figures -----------------------------------------------------------------
 if nbad > 0
   echo "error: $&nbad quantities not settled by the end of the run, or away from the operating point"
   quit 1

@@ -5,9 +5,11 @@
 * 1 kOhm. X and Y carry the filter's 1 nF each and are driven at 0.9 V +- v/2 through 1 kOhm; after DONE
 * v steps -200 ... +200 mV in 9 steps of 2 us, and each step's pin voltages V(X) - V(Y) and current into
 * X (an ammeter at the pin) are taken 1.9 us into the step and fitted by meas/trim.py (the post script):
-* r_kohm at the pins (design review R8). Prints done_us (EN rise to DONE rise), code, sat, idd_ua (mean
-* VDD current over 68-72 us, v = 0, after trim), ina_mv (INA during search +), ix_trim_na (mean
-* current into X during trim, with the pins cut from the core).
+* r_kohm at the pins (design review R8). Prints done_us (EN rise to DONE rise), code, null_code, sat,
+* idd_ua (mean VDD current over 68-72 us, v = 0, after trim), ina_mv (INA during search +), ix_trim_na
+* (mean current into X during trim, with the pins cut from the core) and settle_mv: the largest change
+* of V(INA) between a strobe (0.5 us after the code changed) and the end of that bit, over the 18 bits of
+* the null and both searches (at ~35 uS of the comparator's input diode, a quarter step is ~0.1 mV).
 .param ten=7u
 * the bias and reference currents in uA: 1.0 each; rows move them (port limits, an open pin)
 .param ibias_ua=1 iref_ua=1
@@ -43,7 +45,7 @@ Vix xf x 0
 Viy yf y 0
 .model far_sar_cosim d_cosim simulation="$ROOT/build/rtl/far_sar_cosim.so" delay=0.5n
 .include cells/far_top.spice
-Xdut x y ibias iref vhi vlo clk en done sat c0 c1 c2 c3 c4 c5 vdd 0 far_top
+Xdut x y ibias iref vhi vlo clk en done sat c0 c1 c2 c3 c4 c5 n0 n1 n2 n3 n4 n5 vdd 0 far_top
 * next stages of the logic outputs: kit inverters
 Xl0 c0 0 0 vddb vddb l0 sky130_fd_sc_hd__inv_1
 Xl1 c1 0 0 vddb vddb l1 sky130_fd_sc_hd__inv_1
@@ -53,13 +55,24 @@ Xl4 c4 0 0 vddb vddb l4 sky130_fd_sc_hd__inv_1
 Xl5 c5 0 0 vddb vddb l5 sky130_fd_sc_hd__inv_1
 Xld done 0 0 vddb vddb ld sky130_fd_sc_hd__inv_1
 Xls sat 0 0 vddb vddb ls sky130_fd_sc_hd__inv_1
+Xm0 n0 0 0 vddb vddb m0 sky130_fd_sc_hd__inv_1
+Xm1 n1 0 0 vddb vddb m1 sky130_fd_sc_hd__inv_1
+Xm2 n2 0 0 vddb vddb m2 sky130_fd_sc_hd__inv_1
+Xm3 n3 0 0 vddb vddb m3 sky130_fd_sc_hd__inv_1
+Xm4 n4 0 0 vddb vddb m4 sky130_fd_sc_hd__inv_1
+Xm5 n5 0 0 vddb vddb m5 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
 let vs = 0
 let k = 0
 let tk = 0
-save v(vddb) v(x) v(y) i(vix) i(vdd) v(en) v(done) v(sat) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(xdut.ina) v(xdut.ph) v(xdut.trim)
+let settle = 0
+let tw = 0
+let w = 0
+let j = 0
+save v(vddb) v(x) v(y) i(vix) i(vdd) v(en) v(done) v(sat) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
++ v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(xdut.ina) v(xdut.ph) v(xdut.trim) v(xdut.cmpen) v(xdut.nul)
 tran 5n 72u 0 20n uic
 let vs[0] = v(vddb)[length(v(vddb)) - 1]
 meas tran t_en when v(en)=0.9 rise=1
@@ -80,7 +93,38 @@ let code_f = floor((c0f + 2*c1f + 4*c2f + 8*c3f + 16*c4f + 32*c5f)/vs + 0.5)
 let sat_f = floor(satf/vs + 0.5)
 echo "code = $&code_f"
 echo "sat = $&sat_f"
-meas tran ina find v(xdut.ina) at=27u
+meas tran n0f find v(n0) at=71u
+meas tran n1f find v(n1) at=71u
+meas tran n2f find v(n2) at=71u
+meas tran n3f find v(n3) at=71u
+meas tran n4f find v(n4) at=71u
+meas tran n5f find v(n5) at=71u
+let null_f = floor((n0f + 2*n1f + 4*n2f + 8*n3f + 16*n4f + 32*n5f)/vs + 0.5)
+echo "null_code = $&null_f"
+* settling: the three strobe windows (null, search +, search -) open at CMP_EN's rising edges; a window's
+* strobes fall 0.5, 1.5 .. 5.5 us after it opens
+let w[0] = 1
+repeat 3
+  meas tran tcw when v(xdut.cmpen)=0.9 rise=$&w
+  let j[0] = 0
+  repeat 6
+    let tw[0] = tcw + 0.5e-6 + 1e-6*j
+    meas tran va find v(xdut.ina) at=$&tw
+    let tw[0] = tw + 0.48e-6
+    meas tran vb find v(xdut.ina) at=$&tw
+    if abs(va - vb) > settle
+      let settle[0] = abs(va - vb)
+    end
+    let j[0] = j + 1
+  end
+  if w eq 2
+    let tw[0] = tcw + 2.5e-6
+    meas tran ina find v(xdut.ina) at=$&tw
+  end
+  let w[0] = w + 1
+end
+let settle_mv = settle*1000
+echo "settle_mv = $&settle_mv"
 let ina_mv = ina*1000
 echo "ina_mv = $&ina_mv"
 meas tran ixavg avg i(vix) from=10u to=$&t_done

@@ -4,10 +4,11 @@
 *   IB_DAC   : NMOS output MN2 cascoded by MN2C, sinks 1.0 uA from far_dac's PMOS diode
 *   IBN_CORE : PMOS output MP1, sources 1.0 uA into the core's NMOS diode
 *   IBN_CMP  : PMOS output MP2, sources 1.0 uA into the comparator's NMOS diode
-* Supply: MP0 1.0 + MP1 1.0 + MP2 1.0 + MP3 0.5 = 3.5 uA from VDD (IB_DAC's 1.0 uA is drawn from
-* VDD through far_dac; IBIAS comes from outside).
+*   IBN_NULL : PMOS output MP4 (ten MP0 units in series), sources 0.1 uA into far_null's reference stack
+* Supply: MP0 1.0 + MP1 1.0 + MP2 1.0 + MP3 0.5 + MP4 0.1 = 3.6 uA from VDD (IB_DAC's 1.0 uA is drawn
+* from VDD through far_dac; IBIAS comes from outside).
 * Device sizes: mirror pairs are equal W/L, separate instances (separate mismatch draws).
-.subckt far_bias IBIAS IB_DAC IBN_CORE IBN_CMP VDD VSS
+.subckt far_bias IBIAS IB_DAC IBN_CORE IBN_CMP IBN_NULL VDD VSS
 * ---- NMOS mirror from IBIAS ----
 * W/L 4/8: moderate inversion at 1 uA (VGS ~0.67-0.70 V), 32 um2 for ~1% current matching;
 * cascoded by MN0C like MN2, so both see the same VDS (~0.24 V) and IB_DAC copies IBIAS within 0.1%
@@ -27,6 +28,18 @@ XMP0  VGP    VGP   VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.
 XMP1  IBN_CORE VGP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * comparator bias source, equal to MP0
 XMP2  IBN_CMP  VGP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* null DAC reference: 1/10 of MP0 as ten MP0 units in series (a narrow copy is off by 50-150% from the
+* narrow-width effect); the pin sits near 1.0-1.1 V, so the stack keeps ~0.5 V of VSD at 1.62 V
+XMP40 P41      VGP VDD  VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP41 P42      VGP P41  VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP42 P43      VGP P42  VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP43 P44      VGP P43  VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP44 P45      VGP P44  VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP45 P46      VGP P45  VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP46 P47      VGP P46  VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP47 P48      VGP P47  VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP48 P49      VGP P48  VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP49 IBN_NULL VGP P49  VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- NMOS cascode gate VCN = VGS + ~0.2 V ----
 * half of MP0 (W 2): 0.5 uA for the cascode bias branch
 XMP3  VCN    VGP   VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,90 +1,72 @@
-* far_dac: 6-bit binary-weighted cascoded PMOS current DAC, two equal outputs.
-* Written by tools/gen_far_dac.py (the unit instances are many); edit the script, not this file.
-* IO_A = IO_B = IO_nom*(38 + code + DH/2)/63 with IO_nom = IB (1.0 uA at IB = 1.0 uA); D0 = LSB.
-* DH adds half a step: it is off during the search, which keeps the largest code whose current is at
-* or below IREF, and on after DONE, so the trimmed current lies within half a step of IREF's.
-* Unit source: pfet W/L 1/4 at IB/63 (15.9 nA, moderate inversion, 4 um2). The diode is 63 units,
-* the fixed part 38 units (0.603, the nearest whole number of units to 0.6), bit k 2^k units, for
-* each output: 2 x (38 + 63) separate unit instances from one array (common-centroid when drawn).
-* Each unit group is switched at its cascode: an output cascode and a dump cascode (to VSS) share the
-* group's drain node, one of them on, so the unit sources never turn off and their gates never move.
-* Cascode gates come from inverters between VDD (off) and the cascode rail VCF (on).
-* Low-voltage cascode: unit VSD ~0.25 V, so each output holds its current up to ~1.0 V at 1.62 V.
-* Gate rails VGF, VCF filtered by a long-channel NMOS in triode and a MIM capacitor to VDD.
-* Supply: diode 1.0 uA + cascode-bias branches 2 x 0.5 uA = 2.0 uA, plus each array's 101 units
-* (1.6 uA an output at all codes: what the output does not take goes to the dump).
+* ============================================================================
+* far_dac.spice              6-bit cascoded PMOS current DAC, two outputs
+* ============================================================================
+* Written by tools/gen_far_dac.py: edit the script, not this file.
 .subckt far_dac D0 D1 D2 D3 D4 D5 DH IB IO_A IO_B VDD VSS
-* ---- input diode, cascoded like the units so its VSD equals theirs ----
-* 63 units in parallel (one device of 63 fingers): IB = 63 unit currents; its gate at the unfiltered
-* node IB, so the diode's own loop has no RC in it
+
+* ---- input diode -------------------------------------------------------------
+* 63 units in one device; its gate is the unfiltered IB, so the diode loop holds no RC
 XMD   AD  IB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* diode cascode, same density as the unit cascodes; its drain IB closes the diode loop at MD's gate
+* cascoded like the units, so its VSD equals theirs
 XMDC  IB  VCF AD  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- cascode bias: VCF = VDD - VSG(MPC) leaves the units VSD = VSG(MPC) - VSG(cascode) ~0.25 V ----
-* copy of 32 units (0.5 uA) from the unfiltered diode node
+
+* ---- cascode bias: units' VSD = VSG(MPC) - VSG(cascode), ~0.25 V -------------
+* 32-unit copy of the diode, 0.5 uA
 XMPB  NB  IB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* NMOS diode and its 1:1 copy: sink 0.5 uA from MPC
+* NMOS diode and its 1:1 copy, 0.5 uA into MPC
 XMNB  NB  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB2 VCD NB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS diode at ~160x the cascodes' current per square (W/L 0.84/4): VSG ~0.25 V above theirs;
-* 0.5 uA so that its gm (~3 uS) settles the ~2.5 pF cascode rail in under 1 us
+* W/L 0.84/4, ~160x the cascodes' current a square: VSG ~0.25 V above theirs
 XMPC  VCD VCD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* ---- gate filters (noise of the reference and of far_bias kept off the unit gates) ----
-* long NMOS in triode, gate at VDD, no DC current: ~80 kOhm; with the MIM and ~5 pF of unit gates,
-* tau ~0.4 us (corner ~400 kHz), short enough for start-up in a few us
+
+* ---- gate filters ------------------------------------------------------------
+* Both rails are filtered so that the reference's and far_bias's noise stays off the unit gates.
+* long NMOS in triode, no DC current: ~80 kOhm, tau ~0.4 us with the MIM and ~5 pF of unit gates
 XRG   IB  VDD VGF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* MIM 20x20 um, ~0.8 pF, to VDD (the PMOS sources' reference)
+* MIM 20x20 um, ~0.8 pF, to the PMOS sources' rail
 XCG   VGF VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* the same for the cascode rail (~2 pF of cascode gates); MIM 10x10 um, ~0.2 pF
+* the same for the cascode rail (~2.3 pF of cascode gates); MIM 10x10 um, ~0.2 pF
 XRC   VCD VDD VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCC   VCF VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* ---- bit drivers: DkB = not Dk; GOk = VCF when Dk = 1 else VDD; GDk = VCF when Dk = 0 else VDD ----
-* minimum-size logic devices: they only charge cascode gates; no static current
-XIP0  D0B D0  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIN0  D0B D0  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XOP0  GO0  D0  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XON0  GO0  D0  VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDP0  GD0  D0B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDN0  GD0  D0B VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIP1  D1B D1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIN1  D1B D1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XOP1  GO1  D1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XON1  GO1  D1  VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDP1  GD1  D1B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDN1  GD1  D1B VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIP2  D2B D2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIN2  D2B D2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XOP2  GO2  D2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XON2  GO2  D2  VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDP2  GD2  D2B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDN2  GD2  D2B VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIP3  D3B D3  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIN3  D3B D3  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XOP3  GO3  D3  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XON3  GO3  D3  VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDP3  GD3  D3B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDN3  GD3  D3B VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIP4  D4B D4  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIN4  D4B D4  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XOP4  GO4  D4  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XON4  GO4  D4  VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDP4  GD4  D4B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDN4  GD4  D4B VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIP5  D5B D5  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIN5  D5B D5  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XOP5  GO5  D5  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XON5  GO5  D5  VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDP5  GD5  D5B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDN5  GD5  D5B VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIPH  DHB DH  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XINH  DHB DH  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XOPH  GOH  DH  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XONH  GOH  DH  VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDPH  GDH  DHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDNH  GDH  DHB VCF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* ==== output A ====
-* fixed part: 38 units, cascode always on (gate VCF)
+* ---- switch drivers: GOk low when Dk = 1, GDk its complement -----------------
+* Each switched group steers below its cascode, whose gate stays at VCF: a code change moves neither
+* the units' drains nor a rail, only the cascode's drain N. The switch gates swing between VDD and
+* VSS, so no bias rail carries a driver's charge.
+* switches (XSO, XSD) W/L 1/0.15: the on one holds N at 0.55-0.95 V (its VSG, or V(IO) when that
+* is higher), which leaves the cascode >= 0.4 V of VSD
+XGOP0 GO0 D0  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGON0 GO0 D0  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDP0 GD0 GO0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDN0 GD0 GO0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGOP1 GO1 D1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGON1 GO1 D1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDP1 GD1 GO1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDN1 GD1 GO1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGOP2 GO2 D2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGON2 GO2 D2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDP2 GD2 GO2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDN2 GD2 GO2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGOP3 GO3 D3  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGON3 GO3 D3  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDP3 GD3 GO3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDN3 GD3 GO3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGOP4 GO4 D4  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGON4 GO4 D4  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDP4 GD4 GO4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDN4 GD4 GO4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGOP5 GO5 D5  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGON5 GO5 D5  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDP5 GD5 GO5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDN5 GD5 GO5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGOPH GOH DH  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGONH GOH DH  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDPH GDH GOH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XGDNH GDH GOH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- output A ----------------------------------------------------------------
+* fixed part: 38 units (0.603 of IB); unit W/L 1/4 at IB/63, moderate inversion
+* cascodes W/L 1/1 a unit: one density, so every unit sees the same VSD
 XUFA00 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFA01 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFA02 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -123,24 +105,31 @@ XUFA34 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XUFA35 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFA36 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFA37 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCFA  IO_A VCF SFA VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=38 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, unit density
-* bit 0: 1 unit; output and dump cascodes at the units' density
+XCFA  IO_A VCF SFA VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=38 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 0: 1 unit
 XUA0_00 SA0 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOA0 IO_A GO0 SA0 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDA0 VSS    GD0 SA0 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 1: 2 units; output and dump cascodes at the units' density
+XCA0  NA0 VCF SA0 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOA0 IO_A GO0 NA0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDA0 VSS  GD0 NA0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 1: 2 units
 XUA1_00 SA1 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA1_01 SA1 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOA1 IO_A GO1 SA1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDA1 VSS    GD1 SA1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 2: 4 units; output and dump cascodes at the units' density
+XCA1  NA1 VCF SA1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOA1 IO_A GO1 NA1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDA1 VSS  GD1 NA1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 2: 4 units
 XUA2_00 SA2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA2_01 SA2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA2_02 SA2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA2_03 SA2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOA2 IO_A GO2 SA2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDA2 VSS    GD2 SA2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 3: 8 units; output and dump cascodes at the units' density
+XCA2  NA2 VCF SA2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOA2 IO_A GO2 NA2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDA2 VSS  GD2 NA2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 3: 8 units
 XUA3_00 SA3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA3_01 SA3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA3_02 SA3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -149,9 +138,11 @@ XUA3_04 SA3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUA3_05 SA3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA3_06 SA3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA3_07 SA3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOA3 IO_A GO3 SA3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDA3 VSS    GD3 SA3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 4: 16 units; output and dump cascodes at the units' density
+XCA3  NA3 VCF SA3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOA3 IO_A GO3 NA3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDA3 VSS  GD3 NA3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 4: 16 units
 XUA4_00 SA4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA4_01 SA4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA4_02 SA4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -168,9 +159,11 @@ XUA4_12 SA4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUA4_13 SA4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA4_14 SA4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA4_15 SA4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOA4 IO_A GO4 SA4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDA4 VSS    GD4 SA4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 5: 32 units; output and dump cascodes at the units' density
+XCA4  NA4 VCF SA4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOA4 IO_A GO4 NA4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDA4 VSS  GD4 NA4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 5: 32 units
 XUA5_00 SA5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA5_01 SA5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA5_02 SA5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -203,15 +196,20 @@ XUA5_28 SA5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUA5_29 SA5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA5_30 SA5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA5_31 SA5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOA5 IO_A GO5 SA5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDA5 VSS    GD5 SA5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half step: two units in series (about half a unit's current), switched like a bit by DH
+XCA5  NA5 VCF SA5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOA5 IO_A GO5 NA5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDA5 VSS  GD5 NA5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* half step: two units in series, about half a unit's current
 XUHA1 HAM VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUHA2 SAH VGF HAM VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOAH IO_A GOH SAH VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDAH VSS    GDH SAH VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ==== output B ====
-* fixed part: 38 units, cascode always on (gate VCF)
+XCAH  NAH VCF SAH VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOAH IO_A GOH NAH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDAH VSS  GDH NAH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- output B ----------------------------------------------------------------
+* fixed part: 38 units (0.603 of IB); unit W/L 1/4 at IB/63, moderate inversion
+* cascodes W/L 1/1 a unit: one density, so every unit sees the same VSD
 XUFB00 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFB01 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFB02 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -250,24 +248,31 @@ XUFB34 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XUFB35 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFB36 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFB37 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCFB  IO_B VCF SFB VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=38 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, unit density
-* bit 0: 1 unit; output and dump cascodes at the units' density
+XCFB  IO_B VCF SFB VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=38 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 0: 1 unit
 XUB0_00 SB0 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOB0 IO_B GO0 SB0 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDB0 VSS    GD0 SB0 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 1: 2 units; output and dump cascodes at the units' density
+XCB0  NB0 VCF SB0 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOB0 IO_B GO0 NB0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDB0 VSS  GD0 NB0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 1: 2 units
 XUB1_00 SB1 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB1_01 SB1 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOB1 IO_B GO1 SB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDB1 VSS    GD1 SB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 2: 4 units; output and dump cascodes at the units' density
+XCB1  NB1 VCF SB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOB1 IO_B GO1 NB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDB1 VSS  GD1 NB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 2: 4 units
 XUB2_00 SB2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB2_01 SB2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB2_02 SB2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB2_03 SB2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOB2 IO_B GO2 SB2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDB2 VSS    GD2 SB2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 3: 8 units; output and dump cascodes at the units' density
+XCB2  NB2 VCF SB2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOB2 IO_B GO2 NB2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDB2 VSS  GD2 NB2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 3: 8 units
 XUB3_00 SB3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB3_01 SB3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB3_02 SB3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -276,9 +281,11 @@ XUB3_04 SB3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUB3_05 SB3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB3_06 SB3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB3_07 SB3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOB3 IO_B GO3 SB3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDB3 VSS    GD3 SB3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 4: 16 units; output and dump cascodes at the units' density
+XCB3  NB3 VCF SB3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOB3 IO_B GO3 NB3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDB3 VSS  GD3 NB3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 4: 16 units
 XUB4_00 SB4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB4_01 SB4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB4_02 SB4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -295,9 +302,11 @@ XUB4_12 SB4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUB4_13 SB4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB4_14 SB4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB4_15 SB4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOB4 IO_B GO4 SB4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDB4 VSS    GD4 SB4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* bit 5: 32 units; output and dump cascodes at the units' density
+XCB4  NB4 VCF SB4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOB4 IO_B GO4 NB4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDB4 VSS  GD4 NB4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 5: 32 units
 XUB5_00 SB5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB5_01 SB5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB5_02 SB5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -330,14 +339,18 @@ XUB5_28 SB5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUB5_29 SB5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB5_30 SB5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB5_31 SB5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOB5 IO_B GO5 SB5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDB5 VSS    GD5 SB5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* half step: two units in series (about half a unit's current), switched like a bit by DH
+XCB5  NB5 VCF SB5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOB5 IO_B GO5 NB5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDB5 VSS  GD5 NB5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* half step: two units in series, about half a unit's current
 XUHB1 HBM VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUHB2 SBH VGF HBM VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCOBH IO_B GOH SBH VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCDBH VSS    GDH SBH VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ---- wire loads ----
+XCBH  NBH VCF SBH VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSOBH IO_B GOH NBH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDBH VSS  GDH NBH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- wire loads --------------------------------------------------------------
 Cw_vgf VGF  VDD 20f $ wire load estimate, remove when drawn (gate rail across the array)
 Cw_vcf VCF  VDD 10f $ wire load estimate, remove when drawn
 Cw_ib  IB   VSS 5f  $ wire load estimate, remove when drawn

@@ -9,25 +9,38 @@
 * outside, so that a bench can break the averaging loop M -> MM1/MM2 -> PD -> MPM -> M there) D (T's drain)
 * NB (bias gate) VDD VSS.
 .subckt far_fgavg G1 G2 M MFB D NB VDD VSS
-* the averaging quad: nfet_01v8_lvt W=10 L=1 in weak inversion: high gm/I, and at W/L 10 a VGS low enough
+* the averaging quad, each device two 5/1 units (common-centroid when drawn): nfet_01v8_lvt W=10 L=1 in
+* weak inversion: high gm/I, and at W/L 10 a VGS low enough
 * that the pairs' common sources leave the tails >= 50 mV of saturation margin at v = +-200 mV (at 4/2
 * they kept 19 mV at ff_1v98_0C); 10 um2 against ~1.7 mV offset, which the two searches cancel
-XMG1 PD G1 C1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMM1 M MFB C1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMG2 PD G2 C2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMM2 M MFB C2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* equal tails, 1 uA each (W=10, as the bias diode at L=1): the pairs' gm sets the pole at M, which carries
-* the gates of T and its copy (8 units); at 0.25 uA the core's phase margin on 1 pF was 28 deg
-XMC1 C1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMC2 C2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* PMOS mirror: sums the G-side drains (diode) and returns them onto M; L=2 for output resistance
-XMPD PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPM M PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG1A PD G1 C1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMG1B PD G1 C1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMM1A M MFB C1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMM1B M MFB C1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMG2A PD G2 C2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMG2B PD G2 C2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMM2A M MFB C2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMM2B M MFB C2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* equal tails, about 1 uA each: the pairs' gm sets the pole at M, which carries the gates of T and its
+* copy (8 units); at 0.25 uA the core's phase margin on 1 pF was 28 deg. A tail's current error bends the
+* line as the mirror's does (0.8% FS per sigma at 10/1): 13/2 (two 6.5/2 units) is 2.6x the area at the diode's current
+* (L=2 carries more per square than the L=1 diode); 20/2 drew 1.5 uA and 40/4 left the tails 22 mV of
+* saturation margin at ff_1v98_0C
+XMC1A C1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=2 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMC1B C1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=2 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMC2A C2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=2 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMC2B C2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=6.5 l=2 ad=1.885 as=1.885 pd=13.58 ps=13.58
+* PMOS mirror: sums the G-side drains (diode) and returns them onto M. Its current error reaches M
+* through the weak-inversion pairs, whose slope changes with the bias across them, so it bends the line:
+* 1.0% FS per sigma at 2/2. 8/8 (two 4/8 units, interdigitated) keeps W/L 1 (PD's headroom: 4/8 put MG2 in triode) at 16x the area
+* (0.73 mV sigma, 0.28% FS)
+XMPDA PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPDB PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPMA M PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPMB M PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * T: 4 separate units of the square-root cell's unit (nfet_01v8_lvt W=1 L=5), gate at M
 XT1 D M VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT2 D M VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT3 D M VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT4 D M VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cw_PD PD VSS 2f $ wire load estimate, remove when drawn
-Cw_M M VSS 4f $ wire load estimate, remove when drawn
 .ends far_fgavg

@@ -8,14 +8,17 @@
 * MOUT (the mean node, for copies) MFB (the averager's MM1/MM2 gates, joined to MOUT outside: the
 * averaging loop's break) GOUT (T_OUT's gate, for copies) NB (bias gate) VDD VSS.
 .subckt far_sqrt DIN DF IO DT MOUT MFB GOUT NB VDD VSS
-* follower-driven PMOS mirror, 1:1; W/L 2/1 keeps |VGS| near 1.1 V at 0.1-0.8 uA with little gate
+* follower-driven PMOS mirror, 1:1, each side two 1/1 units; W/L 2/1 keeps |VGS| near 1.1 V at 0.1-0.8 uA with little gate
 * capacitance at GP (the local loop's second pole)
-XMPI DIN GP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO GOUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPIA DIN GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPIB DIN GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPOA GOUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPOB GOUT GP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * follower: nfet_01v8_lvt W=2 L=1 at 0.5 uA (W=5 sink); its gm (~15 uS) sets the loop's second pole, at GP
-* the loop's dominant pole: ~75 fF kit MIM at DIN puts the loop's unity gain (gm(MPI)/C ~ 20 MHz) under
-* the pole at GP (gm(MF)/C(GP) ~ 80 MHz); without it the loop rang and wandered at ff_1v98_0C
-XCC DIN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* the loop's dominant pole: ~55 fF kit MIM at DIN puts the loop's unity gain (gm(MPI)/C ~ 25 MHz) under
+* the pole at GP (gm(MF)/C(GP) ~ 80 MHz); without it the loop rang and wandered at ff_1v98_0C. It also
+* lags the signal: 6x6 left the core 2 deg less phase margin on 1 pF than 5x5
+XCC DIN VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XMF VDD DF GP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMFS GP NB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * T_OUT and T_O: diodes of one unit each (nfet_01v8_lvt W=1 L=5, beta ~40 uA/V2: overdrive ~0.22 V at 1 uA;
@@ -25,8 +28,4 @@ XTOUT GOUT GOUT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2
 XTO IO IO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the floating-gate equivalent and T
 XAVG GOUT IO MOUT MFB DT NB VDD VSS far_fgavg
-Cw_DIN DIN VSS 3f $ wire load estimate, remove when drawn
-Cw_GP GP VSS 3f $ wire load estimate, remove when drawn
-Cw_GOUT GOUT VSS 3f $ wire load estimate, remove when drawn
-Cw_IO IO VSS 3f $ wire load estimate, remove when drawn
 .ends far_sqrt

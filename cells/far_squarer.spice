@@ -11,8 +11,9 @@ XMSA1 DA XG SA1 S sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps
 XMSA2 SA1 XG S S sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSB1 DB YG SB1 S sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSB2 SB1 YG S S sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* tail: 0.8 of the 1 uA bias (I_tail = beta_s*Vb^2 ~ 0.78 uA at Vb = 0.25 V); W/L = 8 of the diode's 10
-* at L=1, weak inversion, so VDS(sat) ~ 0.1 V leaves S its 0.14 V at ss_1v62_0C
-XMT S NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Cw_S S VSS 3f $ wire load estimate, remove when drawn
+* tail, two 4.5/1 units: 0.9 of the 1 uA bias (I_tail = beta_s*Vb^2 ~ 0.88 uA, Vb ~ 0.27 V); W/L = 9 of the diode's 10 at
+* L=1, weak inversion, so VDS(sat) ~ 0.1 V. IOUT at rest sets the poles of the half that carries little
+* current at +-150 mV: 8/1 left 61.7 deg on 1 pF at ss_1v62_70C, 9/1 64.6 deg for 0.9 uA more supply
+XMTA S NB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMTB S NB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
 .ends far_squarer

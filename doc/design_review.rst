@@ -1,9 +1,10 @@
 far: design review table
 =========================
 
-Each finding of the plan's review (R1-R15) and each case of the plan's second review (C1-C4), with the
-test or run that shows it and its result. Figures are from the schematic (no part is drawn yet), at
-the run named; "not yet run" says why. The sign-off run is ``signoff run signoff/far.toml`` (its report
+Each finding of the plan's review (R1-R15), each case of the plan's second review (C1-C4) and each
+finding of the review of revision 2 (R16-R20), with the test or run that shows it and its result.
+Figures of R1-R15 and C1-C4 are from the schematic of the first cut, at the run named; figures of
+R16-R20 say whether they come from the schematic or from far_core's extraction. The sign-off run is ``signoff run signoff/far.toml`` (its report
 in ``build/signoff/far/report.json``); ``signoff sim ... BENCH --corner C`` runs one bench.
 
 Findings of the first review
@@ -163,3 +164,87 @@ Each case was read against the plan and, where it could be, simulated on the blo
      - R 200.8-203.2 kOhm at the four combinations; codes 57 and 37 at ss_1v62_70C, 15 and 4 at
        ff_1v98_0C (schematic). The search's offset under mismatch is larger than these few codes of
        room (row ``mismatch_trim``)
+
+Findings of the review of revision 2
+------------------------------------
+
+Revision 2 adds the offset null (far_null, a 6-bit floating current DAC at the core's outputs, found by
+a search at v = 0 before the two searches), cuts the core's even-order term under mismatch at its
+sources, and takes one clock cycle a bit. The sizes came from a per-device budget (each core device's
+threshold moved by 5 mV in turn at code 46, ss_1v62_70C, scaled to the kit's sigma for its area) and
+from 12 fixed-seed samples of the core with its DAC and bias at code 46, ss_1v62_70C (schematic, scratch
+runs outside the tree; their figures are quoted here and in notes/failures.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - finding (in short)
+     - test or run
+     - result
+   * - R16
+     - a null current steered between the halves moves R in the first order
+     - the null is a floating current at the outputs (cells/far_null.spice: NMOS units steered between
+       XO and YO below two matched PMOS half-sources), with no switch in the resistor's path; rows
+       ``r_trim`` and ``r_trim_ibias`` (trim.sp, the null in the loop); mc_trim prints R at code 32
+       with the null at its reset code and R after trim
+     - trim.sp (schematic, ``signoff sim ... trim``): R 199.2-200.8 kOhm at the four corners and
+       199.9-200.9 kOhm with IBIAS at 0.86 and 1.14 uA; null codes 31 with nominal devices
+   * - R17
+     - a current at the averager's mirror has a gain that changes with v, so it bends the line
+     - the averager's PMOS mirror (2/2 to 8/8) and its tails (10/1 to 13/2) took area, after the budget
+       showed each tail's current error bending the line as much as the mirror's (0.6-0.8% FS per
+       sigma at 10/1); the null sits at the outputs; row ``mismatch_trim`` and mc_trim's linearity per
+       sample
+     - 12 samples at code 46 (schematic): linearity mean 1.51% to 0.81%, worst 2.54% to 1.20%, none
+       over 2%; the sign-off's 30 samples are in the README's table
+   * - R18
+     - one null at the mid code does not follow a large offset
+     - offset at v = 0 cut at its cheap sources (the averager's mirror and tails); mc_trim prints each
+       sample's offset at codes 8, 32 and 56 before and after the null
+     - 12 samples (schematic): offset at YO, which both searches read, sigma 157 nA (220 nA before
+       the area); the searches' codes and the residuals per sample are in mc_trim's output of the
+       sign-off run
+   * - R19
+     - the DAC's dumps cannot pay for the source fix
+     - far_dac keeps its currents; its units are now steered by switches below cascodes whose gates
+       never move (a code change had kicked the cascode rail by 340 mV); row ``idd`` and dac.sp's
+       ``idd_ua``; own row ``dac_settle``
+     - supply 29.28 uA at tt after trim (limit 30): far_null and its bias take 0.97 uA, the squarer's
+       larger tail 0.9 uA, paid by the core's cascode bias at 0.5 uA a branch. far_dac's supply is
+       unchanged (8.98 uA in its bench at tt); it settles to a quarter step in 0.05-0.07 us (it took
+       2.9-3.6 us)
+   * - R20
+     - the offset after trim inherits the comparator's offset
+     - reported: mc_trim prints each sample's offset after trim at v = 0; not cut further (the
+       null runs in one input order)
+     - see the README's table and pending (``offset_after_trim``)
+
+Repairs that revision 2 needed, with their runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - repair
+     - test or run
+     - result
+   * - one cycle a bit: the DAC's cascode rail recovered in microseconds
+     - dac.sp's transient through 16 code changes; trim.sp's ``settle_mv`` (the change of V(INA)
+       between each strobe and the end of its bit, over the 18 bits)
+     - DAC within a quarter step in at most 0.072 us at every corner; V(INA) still moves 0.32-0.65 mV
+       after the strobe (the core's and the comparator input's own settling), listed in pending;
+       DONE at 31.0 us
+   * - the null DAC's bias took 15 us to start (0.1 uA into 4 pF of gates)
+     - startup.sp with far_null in it (row ``startup``)
+     - a power-on kick into its reference: 3.0-4.9 us at the four corners
+   * - stability room before drawing
+     - core_ac at the four corners (row ``stability``), schematic and extracted
+     - schematic 66.1-71.3 deg; extracted core 61.7 deg at ss_1v62_70C (wiring capacitance takes 4-5
+       deg; the DIN capacitor at 4x4 um instead of 6x6 gave back 3.4 deg)
+   * - the drawn core (layout/far_core.tcl)
+     - ``signoff run signoff/far_core.toml``: DRC, LVS and the core's linearity on its extraction
+     - 100.8 x 120.1 um; F3 caught by LVS and F1 by linearity; the schematic cells carry the drawn
+       units, so schematic and extraction fall in the same model bins
+

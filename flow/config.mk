@@ -1,4 +1,6 @@
-# far_sar through OpenROAD-flow-scripts, platform sky130hd (flow/run.sh runs it).
+# ============================================================================
+# config.mk                  far_sar in OpenROAD-flow-scripts, sky130hd
+# ============================================================================
 # Paths are taken from this file's folder, so the flow can run from any work folder.
 FLOW_CFG_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 FAR_ROOT     := $(abspath $(FLOW_CFG_DIR)/..)
@@ -18,11 +20,11 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# 29 flops and about 120 gates (1620 um2 after synthesis, 1870 um2 with the tree and the
-# repair buffers): a 70 x 70 um die, core inset 5 um, is 55% full and leaves room for the
-# 14 pins and two straps each way of the stock met4/met5 grid (27 um pitch)
-export DIE_AREA  = 0 0 70 70
-export CORE_AREA = 5 5 65 65
+# 36 flops and about 190 gates (2060 um2 after synthesis, 2370 um2 with the tree, the repair
+# buffers and the taps): a 76 x 76 um die, core inset 5 um, is 54% full and leaves room for
+# the 21 pins and three straps each way of the stock met4/met5 grid (27 um pitch)
+export DIE_AREA  = 0 0 76 76
+export CORE_AREA = 5 5 71 71
 export PLACE_DENSITY = 0.60
 
 # Hold margin over the 5% early derate, so fast-corner hold is not left at a few ps
@@ -30,4 +32,4 @@ export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.0
 export TNS_END_PERCENT    = 100
 
-export NUM_CORES ?= 4
+export NUM_CORES ?= 2

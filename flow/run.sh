@@ -1,13 +1,14 @@
 #!/bin/sh
-# far_sar through the kit's stock OpenROAD flow (ORFS, platform sky130hd), then timing of the
-# routed block at the slow and the fast corner, one corner a session, with the SDC's 5% derate.
-# Prints three figures:
-#   violations     = DRC left by the detailed router + the flow's KLayout DRC of the final GDS
-#                    + antenna violations + unrouted nets
+# ============================================================================
+# run.sh                     sar_flow: far_sar placed, routed and timed
+# ============================================================================
+# The kit's stock OpenROAD flow (sky130hd), then the routed block timed at the slow and the fast
+# corner, one corner a session, with the SDC's 5% derate. Figures:
+#   violations     = router DRC + KLayout DRC of the final GDS + antenna + unrouted nets
 #   setup_slack_ns = worst setup slack over slow and fast (ns)
 #   hold_slack_ns  = worst hold slack over slow and fast (ns)
-# The flow works in $SIGNOFF_DIR when set, else build/flow; it is cleared first, so every figure
-# comes from this run. Exits non-zero if the flow fails or a figure can't be read.
+# Works in $SIGNOFF_DIR when set, else build/flow, cleared first. A flow that fails or a figure
+# that can't be read exits non-zero.
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -20,8 +21,8 @@ work=$(cd "$work" && pwd)
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 slow_lib=$lib/sky130_fd_sc_hd__ss_100C_1v60.lib     # the same files as config.mk's corners
 fast_lib=$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
-cores=${NUM_CORES:-4}
-[ "$cores" -le 4 ] || cores=4
+cores=${NUM_CORES:-2}
+[ "$cores" -le 2 ] || cores=2
 
 for d in logs objects reports results; do rm -rf "$work/$d/sky130hd/far_sar"; done
 
@@ -42,6 +43,19 @@ rpts=$work/reports/sky130hd/far_sar/base
 # the detailed router's DRC count after its last iteration
 drc=$(python3 -c "import json,sys; print(int(json.load(open(sys.argv[1]))['detailedroute__route__drc_errors']))" \
       "$logs/5_2_route.json") || fail "no DRC count in $logs/5_2_route.json"
+
+# ---- size of the routed block ----------------------------------------------------------
+size=$(python3 - "$logs/6_report.json" <<'PY'
+import json, sys
+d = json.load(open(sys.argv[1]))
+key = "finish__design__instance__"
+cells = int(d[key + "count__stdcell"]) - int(d.get(key + "count__class:tap_cell", 0))
+area = float(d[key + "area__stdcell"]) - float(d.get(key + "area__class:tap_cell", 0.0))
+flops = int(d[key + "count__class:sequential_cell"])
+print(f"{cells} cells ({flops} flops), {area:.0f} um2 without taps, "
+      f"{100 * float(d[key + 'utilization']):.0f}% of the core with taps")
+PY
+) || fail "no cell count or area in $logs/6_report.json"
 
 # the KLayout DRC's markers in the final GDS (the flow counts them from its report database)
 [ -s "$rpts/6_drc.lyrdb" ] || fail "no KLayout DRC report $rpts/6_drc.lyrdb"
@@ -73,6 +87,7 @@ unrouted=$(number unrouted "$work/sta_slow.log")
 
 # the same layout in both sessions: its wiring counts once
 violations=$(( drc + gds_drc + antenna + unrouted ))
+echo "size: $size"
 echo "wiring: $drc router DRC, $gds_drc GDS DRC, $antenna antenna, $unrouted unrouted"
 echo "slow: setup $setup_slow ns, hold $hold_slow ns; fast: setup $setup_fast ns, hold $hold_fast ns"
 echo "violations = $violations"

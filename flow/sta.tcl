@@ -1,7 +1,8 @@
-# far_sar sign-off timing of the routed block, one corner a session (run by flow/run.sh):
-#   openroad -exit -no_init flow/sta.tcl   with FAR_CORNER (slow|fast), FAR_LIB, FAR_RESULTS
-# Reads the flow's 6_final.odb, the project's SDC (5% derate inside) and the flow's OpenRCX SPEF,
-# and prints  corner = C, setup_ns = X, hold_ns = X, unrouted = N, antenna = N.
+# ============================================================================
+# sta.tcl                    far_sar's routed timing at one corner
+# ============================================================================
+# openroad -exit -no_init flow/sta.tcl, with FAR_CORNER (slow or fast), FAR_LIB, FAR_RESULTS and
+# FAR_SDC set (flow/run.sh sets them).
 foreach v {FAR_CORNER FAR_LIB FAR_RESULTS FAR_SDC} {
   if {![info exists ::env($v)]} { puts stderr "sta.tcl: $v not set"; exit 1 }
 }

@@ -12,7 +12,7 @@ import numpy as np
 
 from meas import post
 from meas.fit import MeasureError, line_fit, read_columns
-from meas.satmargin import worst
+from meas.satmargin import extracted_exclusions, worst
 
 
 def figures(run_dir):
@@ -30,7 +30,14 @@ def figures(run_dir):
         "se_nonlin_pct": nlse * 100,
         "s_se_min_mv": float(np.min(sse)) * 1e3,
     }
-    m, dev, path = worst([os.path.join(run_dir, f) for f in ("sat_0.txt", "sat_p200.txt", "sat_m200.txt")])
+    # on an extracted core the netlist names the dummies and series units that stay out
+    try:
+        cells = open(os.path.join(run_dir, "cells.spice")).read()
+    except OSError as e:
+        raise MeasureError(f"cells.spice: {e}") from e
+    skip = extracted_exclusions(cells)
+    m, dev, path = worst([os.path.join(run_dir, f) for f in ("sat_0.txt", "sat_p200.txt", "sat_m200.txt")],
+                         exclude=skip)
     print(f"# least saturation margin: {dev} in {os.path.basename(path)}")
     out["sat_min_mv"] = m * 1e3
     return out

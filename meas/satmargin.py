@@ -2,8 +2,10 @@
 
 ngspice prints the table in blocks of columns: a `device` row (names cut to about 20 characters), a
 `model` row, then one row a parameter. The margin of a device is |VDS| - VDSAT. Devices in triode by
-design are left out by name: the bottom unit of each squarer side's series pair (its top unit holds
-the pair in saturation).
+design are left out: the bottom unit of each squarer side's series pair (its top unit holds the pair
+in saturation), by name on the schematic; on an extracted far_core, whose devices are renumbered,
+the netlist names them instead (extracted_exclusions): those bottom units, which join the squarer's
+series node to its common source, and the layout's dummies, whose drain and source are one net.
 """
 import re
 
@@ -39,13 +41,37 @@ def parse_show(text):
     return out
 
 
-def margins(table, prefix="m.xdut."):
-    """(device, margin in V) for each device under prefix, worst first."""
+SERIES_NODES = ("xsq_sa1", "xsq_sb1")   # the squarer's series nodes, as extraction names them
+COMMON_SOURCE = "xsq_s"
+
+
+def extracted_exclusions(netlist_text, subckt="far_core"):
+    """Instance names (lower case) of an extracted subckt's devices that are in triode by design or
+    dummies. Empty for a schematic, whose far_core holds subcircuit instances, not devices."""
+    m = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", netlist_text, flags=re.M | re.S | re.I)
+    if not m:
+        raise MeasureError(f"netlist: no subckt {subckt}")
+    out = set()
+    for line in m.group(0).splitlines():
+        f = line.split()
+        if len(f) < 6 or not f[0].upper().startswith("X") or "fet_01v8" not in line:
+            continue
+        d, s = f[1].lower(), f[3].lower()
+        if d == s or ({d, s} & set(SERIES_NODES) and COMMON_SOURCE in (d, s)):
+            out.add(f[0].lower())
+    return out
+
+
+def margins(table, prefix="m.xdut.", exclude=()):
+    """(device, margin in V) for each device under prefix, worst first; `exclude` holds instance names
+    directly under prefix (extracted_exclusions)."""
     rows = []
     for name, p in table.items():
         if not name.startswith(prefix):
             continue
         if any(t in name for t in TRIODE_BY_DESIGN):
+            continue
+        if name[len(prefix):].split(".")[0] in exclude:
             continue
         if "vds" not in p or "vdsat" not in p:
             raise MeasureError(f"show table: {name} lacks vds or vdsat")
@@ -55,7 +81,7 @@ def margins(table, prefix="m.xdut."):
     return sorted(rows, key=lambda r: r[1])
 
 
-def worst(paths, prefix="m.xdut."):
+def worst(paths, prefix="m.xdut.", exclude=()):
     """Worst margin over several tables (one an operating point): (margin V, device, file)."""
     best = None
     for p in paths:
@@ -63,7 +89,7 @@ def worst(paths, prefix="m.xdut."):
             text = open(p).read()
         except OSError as e:
             raise MeasureError(f"{p}: {e}") from e
-        name, m = margins(parse_show(text), prefix)[0]
+        name, m = margins(parse_show(text), prefix, exclude)[0]
         if best is None or m < best[0]:
             best = (m, name, p)
     if best is None:

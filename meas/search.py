@@ -1,18 +1,15 @@
-"""The trim search of far_sar, emulated: two mirrored 6-bit searches and their rounded mean.
+# ============================================================================
+# search.py                  far_sar's three searches, emulated
+# ============================================================================
+"""The offset null, the two trim searches and their rounded mean, as far_sar reaches them.
 
-Given the currents the comparator compares at every code, this returns the codes the RTL
-(rtl/far_sar.sv) reaches, with the same decisions and the same rounding:
+Currents are in A, positive into the comparator's input; CMP = 1 when the current into INA exceeds
+the current into INB as the comparator sees it. Every search is MSB first from 100000.
 
-  search + : INA = i_plus(code), INB = i_ref;  CMP = (I_INA + i_offset > I_INB);  CMP = 1 clears the bit
-  search - : INA = i_ref, INB = i_minus(code); CMP = (I_INA + i_offset > I_INB);  CMP = 1 keeps the bit
-  code     = (c_plus + c_minus + 1) >> 1;      sat = code in (0, 63)
-
-Currents are in A, positive into the comparator's input. i_plus(code) is the resistor's current read
-by search + (levels as drawn), i_minus(code) the one read by search - (levels swapped), both with
-the DAC at that code. i_offset is the comparator's offset current, positive when the comparator sees
-INA larger than it is. Each search keeps the largest code whose current does not exceed the
-reference as the comparator sees it, so i_offset moves c_plus down and c_minus up by the same amount
-and cancels in the mean.
+  null     : d_null(n) = I(INA) - I(INB) at v = 0, falling as n rises; CMP = d > th keeps the bit
+  search + : CMP = 1 clears the bit;  search - : CMP = 1 keeps the bit
+  code     = (c_plus + c_minus + 1) >> 1
+  sat      = the null, either search or the code at 0 or 63
 """
 
 from __future__ import annotations
@@ -20,11 +17,11 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 from pathlib import Path
-from typing import Callable, Sequence, Union
+from typing import Callable, Optional, Sequence, Union
 
 BITS = 6
 NCODES = 1 << BITS
-MID = 1 << (BITS - 1)          # reset code and first trial of each search
+MID = 1 << (BITS - 1)          # reset value and first trial of each search
 CODE_MAX = NCODES - 1
 
 Currents = Union[Callable[[int], float], Sequence[float]]
@@ -36,7 +33,10 @@ class SearchResult:
     c_minus: int
     code: int
     sat: bool
+    null_code: Optional[int] = None
 
+
+# ---- inputs ----------------------------------------------------------------------
 
 def _finite(x, what: str) -> float:
     try:
@@ -63,74 +63,97 @@ def _as_function(cur: Currents, name: str) -> Callable[[int], float]:
     return lambda c: table[c]
 
 
-def _one_search(current: Callable[[int], float], i_ref: float, i_offset: float,
-                minus: bool) -> int:
+def _check_code(c, what: str = "code") -> int:
+    if isinstance(c, bool) or not isinstance(c, int) or not 0 <= c <= CODE_MAX:
+        raise ValueError(f"{what} out of range: {c!r}")
+    return c
+
+
+# ---- one search ------------------------------------------------------------------
+
+def _sar(keep: Callable[[int], bool]) -> int:
+    """MSB first: each trial bit stays where keep(trial) holds."""
     code = 0
-    for b in reversed(range(BITS)):                 # MSB first
+    for b in reversed(range(BITS)):
         trial = code | (1 << b)
-        if minus:
-            cmp = i_ref + i_offset > current(trial)  # INA = IREF, INB = resistor
-            keep = cmp
-        else:
-            cmp = current(trial) + i_offset > i_ref  # INA = resistor, INB = IREF
-            keep = not cmp
-        if keep:
+        if keep(trial):
             code = trial
     return code
 
 
+def at_rail(c: int) -> bool:
+    return _check_code(c) in (0, CODE_MAX)
+
+
+def saturated(c_plus: int, c_minus: int, code: int, null_code: Optional[int] = None) -> bool:
+    """SAT as far_sar raises it: any search, or the code, ended at 0 or 63."""
+    codes = [c_plus, c_minus, code] + ([] if null_code is None else [null_code])
+    return any(at_rail(c) for c in codes)
+
+
 def mean_code(c_plus: int, c_minus: int) -> int:
     """(c+ + c- + 1) >> 1 on seven bits, as the RTL's adder."""
-    for c in (c_plus, c_minus):
-        if not (isinstance(c, int) and 0 <= c <= CODE_MAX):
-            raise ValueError(f"code out of range: {c!r}")
-    return (c_plus + c_minus + 1) >> 1
+    return (_check_code(c_plus) + _check_code(c_minus) + 1) >> 1
 
 
-def search(i_plus: Currents, i_minus: Currents, i_ref: float,
-           i_offset: float = 0.0) -> SearchResult:
-    """Both searches and the mean, as far_sar does them."""
+# ---- the null ----------------------------------------------------------------------
+
+def null_search(d_null: Currents, th_null: float = 0.0) -> int:
+    """The null code from d_null(n) = I(INA) - I(INB) at v = 0 and the comparator's threshold there.
+
+    A higher null code sinks more, so d falls as n rises; CMP = d > th_null keeps the trial bit.
+    """
+    fn = _as_function(d_null, "d_null")
+    th = _finite(th_null, "th_null")
+    return _sar(lambda t: fn(t) > th)
+
+
+# ---- the two searches --------------------------------------------------------------
+
+def search(i_plus: Currents, i_minus: Currents, i_ref: float, i_offset: float = 0.0,
+           null_code: Optional[int] = None) -> SearchResult:
+    """Both searches and the mean from the resistor's current and IREF.
+
+    search +: INA = i_plus(code), INB = i_ref; search -: INA = i_ref, INB = i_minus(code).
+    i_offset is the comparator's offset current, positive when it sees INA larger than it is.
+    null_code, when given, is the null's result, which enters SAT.
+    """
     fp = _as_function(i_plus, "i_plus")
     fm = _as_function(i_minus, "i_minus")
     ref = _finite(i_ref, "i_ref")
     if ref <= 0.0:
         raise ValueError(f"i_ref must be a positive current, got {ref!r}")
     off = _finite(i_offset, "i_offset")
-    cp = _one_search(fp, ref, off, minus=False)
-    cm = _one_search(fm, ref, off, minus=True)
+    if null_code is not None:
+        _check_code(null_code, "null_code")
+    cp = _sar(lambda t: not (fp(t) + off > ref))
+    cm = _sar(lambda t: ref + off > fm(t))
     code = mean_code(cp, cm)
-    return SearchResult(cp, cm, code, code in (0, CODE_MAX))
+    return SearchResult(cp, cm, code, saturated(cp, cm, code, null_code), null_code)
 
 
 def search_diff(d_plus: Currents, d_minus: Currents, th_plus: float = 0.0,
-                th_minus: float = 0.0) -> SearchResult:
-    """Both searches from the comparator's differential input, as far_trimsw steers it now.
+                th_minus: float = 0.0, null_code: Optional[int] = None) -> SearchResult:
+    """Both searches from the comparator's differential input, as far_trimsw steers it.
 
-    d_plus(code), d_minus(code): I(INA) - I(INB) into the comparator in search + and search - (A), the
-    resistor's current and IREF as the steering delivers them (both searches read YO at INA; in search -
-    IREF joins it there). th_plus, th_minus: the difference above which the comparator decides 1 at each
-    search's operating point (its offset with the pedestals' mismatch). CMP = d > th; search + clears
-    the trial bit on CMP = 1, search - keeps it.
+    d_plus(code), d_minus(code): I(INA) - I(INB) in search + and search - (A), with the null's current
+    at its final code. th_plus, th_minus: the difference above which the comparator decides 1 at each
+    search's operating point. CMP = d > th; search + clears the trial bit on CMP = 1, search - keeps it.
+    null_code, when given, is the null's result, which enters SAT.
     """
     fp = _as_function(d_plus, "d_plus")
     fm = _as_function(d_minus, "d_minus")
     tp = _finite(th_plus, "th_plus")
     tm = _finite(th_minus, "th_minus")
-
-    def one(cur, th, minus):
-        code = 0
-        for b in reversed(range(BITS)):
-            trial = code | (1 << b)
-            cmp = cur(trial) > th
-            if cmp == minus:
-                code = trial
-        return code
-
-    cp = one(fp, tp, False)
-    cm = one(fm, tm, True)
+    if null_code is not None:
+        _check_code(null_code, "null_code")
+    cp = _sar(lambda t: not (fp(t) > tp))
+    cm = _sar(lambda t: fm(t) > tm)
     code = mean_code(cp, cm)
-    return SearchResult(cp, cm, code, code in (0, CODE_MAX))
+    return SearchResult(cp, cm, code, saturated(cp, cm, code, null_code), null_code)
 
+
+# ---- tables from files ---------------------------------------------------------------
 
 def load_table(path: Union[str, Path]) -> list[float]:
     """A current table from a text file: lines "code current" (A), '#' comments, all 64 codes once."""

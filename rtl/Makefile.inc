@@ -1,6 +1,9 @@
-# rtl/Makefile.inc: the search logic's build, included by the top Makefile (paths from the top).
-# `make cosim` builds far_sar_cosim.so for ngspice's d_cosim with ngspice's own vlnggen script,
-# which runs Verilator and g++ (its default flags; no -march=native) in build/rtl/cosim.
+# ============================================================================
+# Makefile.inc               the search logic's builds and benches
+# ============================================================================
+# Included by the top Makefile, so paths run from the top. `make cosim` builds far_sar_cosim.so
+# for ngspice's d_cosim with ngspice's own vlnggen script, which runs Verilator and g++ (its
+# default flags, no -march=native) in build/rtl/cosim.
 
 RTL_DIR     := rtl
 RTL_SRC     := $(RTL_DIR)/far_sar.sv $(RTL_DIR)/far_sar_cosim.sv
@@ -27,9 +30,9 @@ $(COSIM_SO): $(RTL_SRC) $(RTL_DIR)/Makefile.inc
 rtl-lint:
 	verilator --lint-only -Wall --top-module far_sar_cosim $(RTL_SRC)
 
-# The logic's benches (each builds in build/ and prints its figures)
+# ---- benches: each builds in build/ and prints its figures -------------------
 sar-bench:
-	benches/sar_bench/run.sh
+	sh benches/sar_bench/run.sh
 
 sar-reset:
-	benches/sar_reset/run.sh
+	sh benches/sar_reset/run.sh

@@ -1,22 +1,30 @@
-// far_sar_cosim: far_sar for ngspice's d_cosim. One input and one output vector, because the
-// Verilated model reorders scalar ports. d_cosim maps a vector's first listed bit to its MSB, so the
-// SPICE instance lists inputs as [cmp en clk] and outputs as [cmp_en ph trim sat done c5 .. c0].
+// ============================================================================
+// far_sar_cosim.sv           far_sar with one vector each way
+// ============================================================================
+// The Verilated model reorders scalar ports, so d_cosim gets one input and one output vector.
+// d_cosim maps a vector's first listed bit to its MSB: the SPICE instance lists the inputs as
+// [cmp en clk] and the outputs as
+// [n5 n4 n3 n2 n1 n0 nulling cmp_en ph trim sat done c5 c4 c3 c2 c1 c0]
+// (n = null_code, c = code).
 
 module far_sar_cosim (
-  input  logic [2:0]  din,   // din[0] = clk, din[1] = en, din[2] = cmp
-  output logic [10:0] dout   // dout[5:0] = code, [6] done, [7] sat, [8] trim, [9] ph, [10] cmp_en
+  input  logic [2:0]  din,   // [2] cmp, [1] en, [0] clk
+  output logic [17:0] dout   // [17:12] null_code, [11] nulling, [10] cmp_en, [9] ph,
+                             // [8] trim, [7] sat, [6] done, [5:0] code
 );
 
   far_sar u_sar (
-    .clk    (din[0]),
-    .en     (din[1]),
-    .cmp    (din[2]),
-    .code   (dout[5:0]),
-    .done   (dout[6]),
-    .sat    (dout[7]),
-    .trim   (dout[8]),
-    .ph     (dout[9]),
-    .cmp_en (dout[10])
+    .clk       (din[0]),
+    .en        (din[1]),
+    .cmp       (din[2]),
+    .code      (dout[5:0]),
+    .done      (dout[6]),
+    .sat       (dout[7]),
+    .trim      (dout[8]),
+    .ph        (dout[9]),
+    .cmp_en    (dout[10]),
+    .nulling   (dout[11]),
+    .null_code (dout[17:12])
   );
 
 endmodule

@@ -1,4 +1,7 @@
-"""far_sar co-simulated in ngspice through d_cosim (tests/cases/sar_cosim.sp).
+# ============================================================================
+# test_sar_cosim.py          far_sar through ngspice's d_cosim
+# ============================================================================
+"""far_sar co-simulated in ngspice (tests/cases/sar_cosim.sp).
 
 Builds build/rtl/far_sar_cosim.so with `make -f rtl/Makefile.inc cosim` and runs the deck in batch
 mode. Missing ngspice, verilator or make is a failure, not a skip.
@@ -13,7 +16,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "sar_cosim.sp"
-EN_US = 2.0          # EN rises at 2 us in the deck
+FIGURES = ("code", "null", "done_us", "sat", "trim_end", "cmpen_end", "code_pre", "null_pre",
+           "nulling_mid", "code_null", "nulling_after", "trim_mid", "ph_mid")
+VDD = 1.8
 
 
 def _need(tool):
@@ -31,29 +36,50 @@ def cosim_so():
     return so
 
 
-def run_deck(target, offset=0.0):
+def run_deck(target, offset, core):
     p = subprocess.run(["ngspice", "-b", "-D", f"target={target}", "-D", f"offset={offset}",
-                        str(DECK)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+                        "-D", f"core={core}", str(DECK)],
+                       cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     figs = {}
-    for name in ("code", "done_us", "sat", "trim_end", "code_pre", "trim_mid", "ph_mid"):
+    for name in FIGURES:
         m = re.search(rf"^{name} = (\S+)\s*$", p.stdout, re.M)
         assert m, f"{name} not printed:\n{p.stdout[-2000:]}"
         figs[name] = float(m.group(1))
     return figs
 
 
-@pytest.mark.parametrize("target,offset", [
-    (0, 0), (1, 0), (25, 0), (40, 0), (62, 0), (63, 0),
-    (25, 2.0), (25, -1.7), (47, 3.3),          # comparator offsets cancel in the mean
+# Known answers, currents in LSB, null unit 0.5 LSB. The null keeps the largest code n with
+# core + offset + (31.5 - n) * 0.5 > 0; the searches then see that remainder, less than half an
+# LSB, unless the null rails.
+@pytest.mark.parametrize("target,offset,core,null,code,sat", [
+    (0,  0.0,   0.0, 31,  0, 1),
+    (1,  0.0,   0.0, 31,  1, 0),
+    (25, 0.0,   0.0, 31, 25, 0),
+    (40, 0.0,   0.0, 31, 40, 0),
+    (62, 0.0,   0.0, 31, 62, 0),
+    (63, 0.0,   0.0, 31, 63, 1),
+    (25, 2.0,   0.0, 35, 25, 0),     # comparator offsets, nulled
+    (25, -1.7,  0.0, 28, 25, 0),
+    (47, 3.3,   0.0, 38, 47, 0),
+    (25, 0.0,   5.3, 42, 25, 0),     # core offset, nulled
+    (40, 0.0,  20.0, 63, 40, 1),     # beyond the null's reach: the mean still cancels it
+    (40, 2.0, -20.0,  0, 40, 1),
+    (3,  0.0,  20.0, 63,  4, 1),     # and search + clipped at 0
 ])
-def test_cosim_search(cosim_so, target, offset):
-    f = run_deck(target, offset)
-    assert f["code"] == pytest.approx(target, abs=0.01)
-    assert f["sat"] == pytest.approx(1.0 if target in (0, 63) else 0.0, abs=0.01)
-    # DONE 35-36 us after EN by the sequence; the limit is 40 us
-    assert 34.0 <= f["done_us"] <= 40.0
-    assert f["code_pre"] == pytest.approx(32, abs=0.01)     # reset code while EN is low
-    assert f["trim_mid"] == pytest.approx(1.8, abs=0.01)    # in trim during the search
-    assert f["ph_mid"] == pytest.approx(1.8, abs=0.01)      # search - under way at 30 us
-    assert f["trim_end"] == pytest.approx(0.0, abs=0.01)    # trim released at DONE
+def test_cosim_search(cosim_so, target, offset, core, null, code, sat):
+    f = run_deck(target, offset, core)
+    assert f["null"] == pytest.approx(null, abs=0.01)
+    assert f["code"] == pytest.approx(code, abs=0.01)
+    assert f["sat"] == pytest.approx(sat, abs=0.01)
+    # 32 rising edges from EN at 2 us (the first at 2.5 us): DONE at 33.5 us
+    assert f["done_us"] == pytest.approx(31.5, abs=0.05)
+    assert f["code_pre"] == pytest.approx(32, abs=0.01)       # reset codes while EN is low
+    assert f["null_pre"] == pytest.approx(32, abs=0.01)
+    assert f["nulling_mid"] == pytest.approx(VDD, abs=0.01)   # null under way at 12 us
+    assert f["code_null"] == pytest.approx(32, abs=0.01)      # CODE held during the null
+    assert f["nulling_after"] == pytest.approx(0, abs=0.01)   # search + under way at 20 us
+    assert f["trim_mid"] == pytest.approx(VDD, abs=0.01)
+    assert f["ph_mid"] == pytest.approx(VDD, abs=0.01)        # search - under way at 30 us
+    assert f["trim_end"] == pytest.approx(0.0, abs=0.01)      # trim released at DONE
+    assert f["cmpen_end"] == pytest.approx(0.0, abs=0.01)

@@ -2,7 +2,7 @@
 import pytest
 
 from meas.fit import MeasureError
-from meas.satmargin import margins, parse_show, worst
+from meas.satmargin import extracted_exclusions, margins, parse_show, worst
 
 TABLE = """
  BSIM4v5: Berkeley Short Channel IGFET Model-4
@@ -42,3 +42,38 @@ def test_garbled_fails(text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         worst([tmp_path / "none.txt"])
+
+
+EXTRACTED = """
+.subckt far_core XG YG XO YO IO_A IO_B IBN VDD VSS
+X2 xsq_s YG xsq_sb1 xsq_s sky130_fd_pr__nfet_01v8_lvt w=1 l=8
+X42 xsq_s XG xsq_sa1 xsq_s sky130_fd_pr__nfet_01v8_lvt w=1 l=8
+X110 xsq_sa1 XG da xsq_s sky130_fd_pr__nfet_01v8_lvt w=1 l=8
+X7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5
+X9 gob gob VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5
+Cw1 VSS xsq_sa1 1e-16
+.ends
+"""
+
+
+def test_extracted_exclusions_series_units_and_dummies():
+    # the bottom units join a series node to S (either orientation); X7 is a dummy; X110 and X9 work
+    assert extracted_exclusions(EXTRACTED) == {"x2", "x42", "x7"}
+
+
+def test_extracted_exclusions_apply_to_names():
+    table = """
+     device m.xdut.x42.msky130_fd m.xdut.x110.msky130_f m.xdut.x9.msky130_fd_
+      model a b c
+        vds 0.010 0.300 0.200
+      vdsat 0.050 0.100 0.150
+"""
+    rows = margins(parse_show(table), exclude=extracted_exclusions(EXTRACTED))
+    assert [r[0] for r in rows] == ["m.xdut.x9.msky130_fd_", "m.xdut.x110.msky130_f"]
+    assert rows[0][1] == pytest.approx(0.05)
+
+
+def test_extracted_exclusions_none_on_a_schematic_and_missing_subckt():
+    assert extracted_exclusions(".subckt far_core XG YG\nXSQ XG YG DA DB IBN VDD VSS far_squarer\n.ends\n") == set()
+    with pytest.raises(MeasureError):
+        extracted_exclusions(".subckt other A\n.ends\n")

@@ -1,3 +1,6 @@
+# ============================================================================
+# test_search.py             meas/search.py and the RTL against it
+# ============================================================================
 """Known answers for meas/search.py, and the RTL (Icarus) against it."""
 
 import random
@@ -11,7 +14,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas.search import NCODES, load_table, mean_code, search  # noqa: E402
+from meas.search import (NCODES, load_table, mean_code, null_search, saturated, search,  # noqa: E402
+                         search_diff)
 
 LSB = 16e-9      # A per code step near 1 uA
 IREF = 1.0e-6
@@ -136,38 +140,148 @@ def test_load_table(tmp_path):
             load_table(p)
 
 
+# ---- SAT: any search at a rail ----
+
+def test_sat_when_one_search_rails():
+    # a comparator offset of 30 LSB clips search + at 0 while the mean lands inside the range
+    r = search(ramp(10.3), ramp(10.3), IREF, +30 * LSB)
+    assert (r.c_plus, r.c_minus, r.sat) == (0, 40, True)
+    assert r.code == 20
+    r = search(ramp(50.3), ramp(50.3), IREF, -30 * LSB)
+    assert (r.c_plus, r.c_minus, r.code, r.sat) == (63, 20, 42, True)
+    assert r.null_code is None
+
+
+def test_sat_from_the_null():
+    r = search(ramp(25.3), ramp(25.3), IREF, null_code=63)
+    assert (r.code, r.sat, r.null_code) == (25, True, 63)
+    r = search(ramp(25.3), ramp(25.3), IREF, null_code=0)
+    assert (r.code, r.sat) == (25, True)
+    r = search(ramp(25.3), ramp(25.3), IREF, null_code=1)
+    assert (r.code, r.sat) == (25, False)
+    assert saturated(1, 62, 31) is False
+    assert saturated(1, 62, 31, 63) is True
+    assert saturated(0, 62, 31) is True
+    assert saturated(1, 63, 32) is True
+    for bad in (64, -1, 2.0, True):
+        with pytest.raises(ValueError):
+            search(ramp(25.3), ramp(25.3), IREF, null_code=bad)
+    with pytest.raises(ValueError):
+        saturated(1, 62, 64)
+
+
+# ---- the null ----
+
+UNIT = 8e-9          # A, the null's step
+
+
+def null_table(offset, unit=UNIT):
+    """I(INA) - I(INB) at v = 0: the core's offset plus the null's (31.5 - n) * unit."""
+    return [offset + (31.5 - n) * unit for n in range(NCODES)]
+
+
+def test_null_known_answers():
+    # the largest code whose remainder is still positive: n < 31.5 + offset / unit
+    assert null_search(null_table(0.0)) == 31
+    assert null_search(null_table(101e-9)) == 44           # 31.5 + 12.6
+    assert null_search(null_table(-101e-9)) == 18          # 31.5 - 12.6
+    assert null_search(null_table(5e-9)) == 32             # 31.5 + 0.6
+
+
+def test_null_rails():
+    assert null_search(null_table(300e-9)) == 63           # beyond the reach, +252 nA
+    assert null_search(null_table(-300e-9)) == 0
+    assert null_search(null_table(251e-9)) == 62
+    assert null_search(null_table(-251e-9)) == 0           # d(0) = 1 nA: code 0 is right here
+    assert null_search(null_table(-253e-9)) == 0
+
+
+def test_null_threshold_moves_one_code():
+    table = null_table(101e-9)
+    assert null_search(table, th_null=0.0) == 44
+    assert null_search(table, th_null=+UNIT) == 43          # the comparator wants one unit more
+    assert null_search(table, th_null=-UNIT) == 45
+    # a threshold just under the remainder at 44 keeps 44, just over drops it
+    rem = table[44]
+    assert null_search(table, th_null=rem - 0.1e-9) == 44
+    assert null_search(table, th_null=rem + 0.1e-9) == 43
+
+
+def test_null_sign_swapped_rails():
+    # a null that adds instead of sinking drives the search to a rail
+    rising = [-v for v in null_table(40e-9)]
+    assert null_search(rising) in (0, 63)
+
+
+@pytest.mark.parametrize("bad", [
+    null_table(0.0)[:63],
+    null_table(0.0) + [0.0],
+    null_table(0.0)[:63] + [float("inf")],
+    null_table(0.0)[:10] + ["garbled"] + null_table(0.0)[11:],
+    "not a table",
+    None,
+])
+def test_null_garbled_table_raises(bad):
+    with pytest.raises(ValueError):
+        null_search(bad)
+
+
+def test_null_bad_threshold_raises():
+    for th in (float("nan"), "x", None):
+        with pytest.raises(ValueError):
+            null_search(null_table(0.0), th)
+
+
 # ---- the RTL against the emulation (Icarus) ----
 
 TB = r"""
 `timescale 1ns/1ps
 module tb;
   logic clk = 1'b0, en = 1'b0, cmp = 1'b0;
-  logic [5:0] code;
-  logic done, sat, trim, ph, cmp_en;
-  integer ip [0:63];
-  integer im [0:63];
-  integer iref, ioff, fd, i, r;
-  string fp, fm;
+  logic [5:0] code, null_code;
+  logic nulling, done, sat, trim, ph, cmp_en;
+  integer cn [0:63];
+  integer dp [0:63];
+  integer dm [0:63];
+  integer x0, thn, thp, thm, fd, i, r;
+  string f_cn, f_dp, f_dm;
   far_sar dut (.*);
-  always #500 clk = ~clk;                       // 1 MHz
-  // comparator: latched at CLK's falling edge while CMP_EN is high, held otherwise
+  always #500 clk = ~clk;                       // 1 MHz, rising edges at 0.5, 1.5, ... us
+  // comparator: decided at CLK's fall while CMP_EN is high, held otherwise; the null's current
+  // cn[null_code] enters INA in all three searches
   always @(negedge clk)
-    if (cmp_en) cmp <= ph ? (iref + ioff > im[code]) : (ip[code] + ioff > iref);
+    if (cmp_en)
+      cmp <= nulling ? (x0 + cn[null_code] > thn)
+           : ph      ? (dm[code] + cn[null_code] > thm)
+           :           (dp[code] + cn[null_code] > thp);
+  task automatic read_table(input string name, input int which);
+    integer f, v;
+    f = $fopen(name, "r");
+    if (f == 0) $fatal(1, "cannot open %s", name);
+    for (int k = 0; k < 64; k++) begin
+      if ($fscanf(f, "%d\n", v) != 1) $fatal(1, "%s: line %0d", name, k);
+      case (which)
+        0:       cn[k] = v;
+        1:       dp[k] = v;
+        default: dm[k] = v;
+      endcase
+    end
+    $fclose(f);
+  endtask
   initial begin
-    if (!$value$plusargs("fp=%s", fp) || !$value$plusargs("fm=%s", fm) ||
-        !$value$plusargs("iref=%d", iref) || !$value$plusargs("ioff=%d", ioff)) $fatal(1, "args");
-    fd = $fopen(fp, "r"); if (fd == 0) $fatal(1, "fp");
-    for (i = 0; i < 64; i++) r = $fscanf(fd, "%d\n", ip[i]);
-    $fclose(fd);
-    fd = $fopen(fm, "r"); if (fd == 0) $fatal(1, "fm");
-    for (i = 0; i < 64; i++) r = $fscanf(fd, "%d\n", im[i]);
-    $fclose(fd);
+    if (!$value$plusargs("cn=%s", f_cn) || !$value$plusargs("dp=%s", f_dp) ||
+        !$value$plusargs("dm=%s", f_dm) || !$value$plusargs("x0=%d", x0) ||
+        !$value$plusargs("thn=%d", thn) || !$value$plusargs("thp=%d", thp) ||
+        !$value$plusargs("thm=%d", thm)) $fatal(1, "args");
+    read_table(f_cn, 0);
+    read_table(f_dp, 1);
+    read_table(f_dm, 2);
     #2000 en = 1'b1;
     fork
       begin wait (done); end
       begin #60000 $fatal(1, "no done"); end
     join_any
-    $display("RESULT %0d %0d %0d %0d", dut.cplus, code, sat, ($time - 2000) / 1000);
+    $display("RESULT %0d %0d %0d %0d %0d", null_code, dut.code_plus, code, sat, $time - 2000);
     $finish;
   end
 endmodule
@@ -188,31 +302,39 @@ def test_rtl_matches_emulation(tmp_path):
     subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(tmp_path / "tb.sv"),
                     str(ROOT / "rtl" / "far_sar.sv")], check=True)
     rng = random.Random(7)
-    lsb = 16000                                  # pA
-    cases = [(0.4, 0.4, 0, 0), (62.6, 62.6, 0, 0), (-3.0, -3.0, 0, 0), (70.0, 70.0, 0, 0),
-             (25.3, 25.3, 2.5, 0), (25.3, 25.3, -2.5, 0), (30.2, 30.2, 0, 3)]
-    cases += [(rng.uniform(-2, 65), None, rng.uniform(-4, 4), rng.uniform(-4, 4)) for _ in range(8)]
-    for cross, _, off_lsb, core_lsb in cases:
+    lsb, unit = 16000, 8000                      # pA
+    # cross (code), core offset x0, comparator thresholds (null, +, -), all in pA
+    cases = [(25.3, 0, 0, 0, 0), (0.4, 0, 0, 0, 0), (62.6, 0, 0, 0, 0), (-3.0, 0, 0, 0, 0),
+             (70.0, 0, 0, 0, 0), (25.3, 101000, 0, 0, 0), (25.3, -300000, 0, 0, 0),
+             (40.7, 300000, 5000, 5000, 5000), (30.2, 20000, 9000, -7000, 11000)]
+    cases += [(rng.uniform(-2, 65), rng.randint(-320000, 320000), rng.randint(-20000, 20000),
+               rng.randint(-20000, 20000), rng.randint(-20000, 20000)) for _ in range(10)]
+    for cross, x0, thn, thp, thm in cases:
         # integer pA tables so that Icarus and Python compare the same numbers
         noise = [rng.randint(-2000, 2000) for _ in range(NCODES)]
-        ip = [int(1e6 + (c - cross + core_lsb) * lsb) + noise[c] for c in range(NCODES)]
-        im = [int(1e6 + (c - cross - core_lsb) * lsb) - noise[c] for c in range(NCODES)]
-        ioff = int(off_lsb * lsb)
-        (tmp_path / "p.txt").write_text("".join(f"{v}\n" for v in ip))
-        (tmp_path / "m.txt").write_text("".join(f"{v}\n" for v in im))
-        out = subprocess.run(["vvp", "-n", str(exe), f"+fp={tmp_path / 'p.txt'}",
-                              f"+fm={tmp_path / 'm.txt'}", "+iref=1000000", f"+ioff={ioff}"],
+        cn = [int((31.5 - n) * unit) + rng.randint(-500, 500) for n in range(NCODES)]
+        dp = [int((c - cross) * lsb) + x0 + noise[c] for c in range(NCODES)]       # YO - IREF
+        dm = [int((cross - c) * lsb) + x0 - noise[c] for c in range(NCODES)]       # IREF - |YO|
+        for name, t in (("cn", cn), ("dp", dp), ("dm", dm)):
+            (tmp_path / f"{name}.txt").write_text("".join(f"{v}\n" for v in t))
+        out = subprocess.run(["vvp", "-n", str(exe)] +
+                             [f"+{name}={tmp_path / (name + '.txt')}" for name in ("cn", "dp", "dm")] +
+                             [f"+x0={x0}", f"+thn={thn}", f"+thp={thp}", f"+thm={thm}"],
                              check=True, capture_output=True, text=True).stdout
         line = [l for l in out.splitlines() if l.startswith("RESULT")]
         assert len(line) == 1, out
-        cp, code, sat, done_us = map(int, line[0].split()[1:])
-        ref = search([float(v) for v in ip], [float(v) for v in im], 1e6, float(ioff))
-        assert (cp, code, bool(sat)) == (ref.c_plus, ref.code, ref.sat), (cross, off_lsb, core_lsb)
-        assert 35 <= done_us <= 38
+        null, cp, code, sat, done_ns = map(int, line[0].split()[1:])
+        n = null_search([float(x0 + v) for v in cn], float(thn))
+        ref = search_diff([float(v + cn[n]) for v in dp], [float(v + cn[n]) for v in dm],
+                          float(thp), float(thm), null_code=n)
+        case = (cross, x0, thn, thp, thm)
+        assert null == n, case
+        assert (cp, code, bool(sat)) == (ref.c_plus, ref.code, ref.sat), case
+        # EN at 2 us, the first rising edge at 2.5 us, DONE at the 32nd
+        assert done_ns == 31500, case
 
 
 # ---- search_diff: the comparator's differential input, both searches reading YO ----
-from meas.search import search_diff  # noqa: E402
 
 
 def _diff_tables(x, iref=1e-6, lsb=15.9e-9, off=0.0):
@@ -257,3 +379,19 @@ def test_search_diff_rails_and_bad_input():
         search_diff(dp[:10], dm)
     with pytest.raises(ValueError):
         search_diff(dp, dm, th_plus=float("nan"))
+
+
+def test_search_diff_sat_rule():
+    dp, dm = _diff_tables(30.5)
+    r = search_diff(dp, dm, null_code=17)
+    assert (r.code, r.sat, r.null_code) == (30, False, 17)
+    assert search_diff(dp, dm, null_code=63).sat
+    assert search_diff(dp, dm, null_code=0).sat
+    # a threshold of 40 LSB clips one search at a rail while the mean stays inside the range
+    r = search_diff(dp, dm, th_plus=40 * 15.9e-9)
+    assert (r.c_plus, r.c_minus, r.sat) == (63, 30, True)
+    assert r.code == 47
+    r = search_diff(dp, dm, th_minus=40 * 15.9e-9)
+    assert (r.c_plus, r.c_minus, r.code, r.sat) == (30, 0, 15, True)
+    with pytest.raises(ValueError):
+        search_diff(dp, dm, null_code=64)

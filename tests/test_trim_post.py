@@ -47,9 +47,12 @@ def test_trim_stale_step_fails(tmp_path):
 
 
 def test_core_dc_figures(tmp_path):
-    sat = """ device m.xdut.a m.xdut.b\n vds 0.3 0.2\n vdsat 0.1 0.12\n"""
+    sat = """ device m.xdut.a m.xdut.b m.xdut.x7.m\n vds 0.3 0.2 0.0\n vdsat 0.1 0.12 0.05\n"""
     for name in ("sat_0.txt", "sat_p200.txt", "sat_m200.txt"):
         (tmp_path / name).write_text(sat)
+    # an extracted far_core: X7 is a dummy (drain and source one net), left out of the margins
+    (tmp_path / "cells.spice").write_text(".subckt far_core XG YG\nX7 VSS VSS VSS VSS "
+                                          "sky130_fd_pr__nfet_01v8_lvt w=1 l=5\n.ends\n")
     v = np.linspace(-0.3, 0.3, 61)
     i = v / 200e3 * (1 + 0.01 * (v / 0.3) ** 2)
     s = 0.2 + 0.1 * v ** 2
@@ -65,6 +68,11 @@ def test_core_dc_figures(tmp_path):
     assert out["nonlin300_pct"] > out["nonlin_pct"] > 0
     assert out["s_se_min_mv"] == pytest.approx(100.0, rel=1e-6)
     assert out["sat_min_mv"] == pytest.approx(80.0, rel=1e-6)
+    cells = (tmp_path / "cells.spice").read_text()
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(MeasureError):
+        core_dc.figures(tmp_path)
+    (tmp_path / "cells.spice").write_text(cells)
     (tmp_path / "se.txt").unlink()
     with pytest.raises(MeasureError):
         core_dc.figures(tmp_path)

@@ -1,19 +1,19 @@
 #!/bin/sh
 # Longer sweeps outside CI; each appends what it printed, failures too, to runs/<name>.txt.
-#   sh tools/sweep.sh crossings : the core's and the trim's benches at the crossings the specification's
-#                                 ranges allow: slow and cold at the high supply, fast and hot at the
-#                                 low supply (the locked corners are the other two crossings' ends)
+#   sh tools/sweep.sh crossings : each block's shortest bench at the crossings the specification's
+#                                 ranges allow (tools/crossings.toml): slow and cold at the high supply,
+#                                 fast and hot at the low supply, and the passives against the transistors
 set -u
 what=${1:-}
 mkdir -p runs
 case "$what" in
 crossings)
     out=runs/crossings.txt
+    corners=ss_1v98_0C,ff_1v62_70C,ff_1v98_0C_rchigh,ss_1v62_70C_rclow
     {
-        echo "# $(date -u +%Y-%m-%d) signoff sim at the crossings (schematic)"
-        for b in core_dc core_ac loops trim; do
-            signoff sim signoff/far.toml $b --corner ss_1v62_0C --at vdd=1.98 --out build/signoff/x_ss_hi_$b 2>&1 | head -3
-            signoff sim signoff/far.toml $b --corner ff_1v98_0C --at vdd=1.62 --at temp=70 --out build/signoff/x_ff_lo_$b 2>&1 | head -3
+        echo "# $(date -u +%Y-%m-%d) signoff sim tools/crossings.toml at $corners (schematic)"
+        for b in dac cmp null startup core_dc trim; do
+            signoff sim tools/crossings.toml $b --corner $corners -j 4 --out build/signoff/x_$b 2>&1 | grep -v '^Not a sign-off'
         done
     } | tee -a "$out"
     ;;

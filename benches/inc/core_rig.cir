@@ -12,7 +12,9 @@ Vddb vddb 0 {vdd}
 Vddl vddl 0 {vdd}
 Ibias vddl nib dc 1u
 Rib   nib  ibias 10k
-Xbias ibias ibdac ibc ibm vddb 0 far_bias
+Xbias ibias ibdac ibc ibm ibnl vddb 0 far_bias
+* a diode stands for far_null's reference, the next stage of IBN_NULL (0.1 uA)
+Xlnl ibnl ibnl 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * the comparator's bias diode stands for its next stage here
 Xlm ibm ibm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdac d0 d1 d2 d3 d4 d5 dh ibdac ioa iob vddd 0 far_dac

@@ -1,28 +1,31 @@
-* mc_trim, second run (same seed, same circuit): the trimmed code @CODE@ applied; first the two table
-* currents at that code again (lines "chk PH CODE I(INA) I(INB)"), which must equal the first run's, then
-* TRIM = 0 and the comparator off (ON = TRIM in far_top) and the normal-use sweep: v = -200 .. +200 mV
-* in 20 mV steps at 0.9 V common mode through 1 kOhm, written as V(X) - V(Y) and I(X) at the pins to
-* sweep.txt. @VDD@ is the supply, written by benches/mc_trim/run.py.
+* ============================================================================
+* sweep.ctl                  mc_trim run 3: repeat, sweeps and offsets
+* ============================================================================
 set num_threads=1
 option klu noopiter
+
+* ---- const-plot vectors, written by index ------------------------------------
 let vs = @VDD@
+let nc = @NULL@
 let code = @CODE@
+let k = 0
+let vb = 0
 let phv = 0
 let ia = 0
 let ib = 0
-let b0 = (code - 2*floor(code/2))*vs
-let b1 = (floor(code/2) - 2*floor(code/4))*vs
-let b2 = (floor(code/4) - 2*floor(code/8))*vs
-let b3 = (floor(code/8) - 2*floor(code/16))*vs
-let b4 = (floor(code/16) - 2*floor(code/32))*vs
-let b5 = floor(code/32)*vs
-alter vp0 dc = $&b0
-alter vp1 dc = $&b1
-alter vp2 dc = $&b2
-alter vp3 dc = $&b3
-alter vp4 dc = $&b4
-alter vp5 dc = $&b5
+
+* ---- trimmed code @CODE@ and null code @NULL@ --------------------------------
+while k < 6
+  let vb[0] = (floor(code/(2^k)) - 2*floor(code/(2^(k+1))))*vs
+  alter vp$&k dc = $&vb
+  let vb[0] = (floor(nc/(2^k)) - 2*floor(nc/(2^(k+1))))*vs
+  alter vn$&k dc = $&vb
+  let k[0] = k + 1
+end
+
+* ---- table rows again: "chk PH CODE I(INA) I(INB)" ---------------------------
 alter vtr dc = @VDD@
+alter vnu dc = 0
 alter von dc = @VDD@
 foreach ph 0 1
   let phv[0] = $ph*vs
@@ -31,14 +34,75 @@ foreach ph 0 1
   let ia[0] = i(vma)
   let ib[0] = i(vmb)
   echo "chk $ph $&code $&ia $&ib"
+  destroy all
 end
+
+* ---- normal use after DONE ---------------------------------------------------
+* TRIM = 0, the comparator off (ON follows TRIM in far_top), the DAC's half step on
 alter vph dc = 0
 alter vtr dc = 0
 alter von dc = 0
-* the DAC's half step on, as after DONE
 alter vdh dc = @VDD@
+
+* saturation margins at +-200 mV
+alter vsw dc = 0.2
+op
+show m : vds vdsat > sat_p200.txt
+destroy all
+alter vsw dc = -0.2
+op
+show m : vds vdsat > sat_m200.txt
+destroy all
+alter vsw dc = 0
+
+* sweep -200 .. +200 mV in 20 mV steps: V(X) - V(Y) and I(X) at the pins
 dc vsw -0.2 0.2 0.02
 let vd = v(x) - v(y)
 let ix = i(vax)
 wrdata sweep.txt vd ix
+destroy all
+
+* ---- offsets at codes 8, 32, 56, null code 32 and @NULL@ ---------------------
+* v = -20 and +20 mV
+foreach c 8 32 56
+  let code[0] = $c
+  let k[0] = 0
+  while k < 6
+    let vb[0] = (floor(code/(2^k)) - 2*floor(code/(2^(k+1))))*vs
+    alter vp$&k dc = $&vb
+    let vb[0] = (floor(32/(2^k)) - 2*floor(32/(2^(k+1))))*vs
+    alter vn$&k dc = $&vb
+    let k[0] = k + 1
+  end
+  dc vsw -0.02 0.02 0.04
+  let vd = v(x) - v(y)
+  let ix = i(vax)
+  wrdata reset_c{$c}.txt vd ix
+  destroy all
+  let k[0] = 0
+  while k < 6
+    let vb[0] = (floor(nc/(2^k)) - 2*floor(nc/(2^(k+1))))*vs
+    alter vn$&k dc = $&vb
+    let k[0] = k + 1
+  end
+  dc vsw -0.02 0.02 0.04
+  let vd = v(x) - v(y)
+  let ix = i(vax)
+  wrdata null_c{$c}.txt vd ix
+  destroy all
+end
+
+* ---- untrimmed: the reset state, code 32, null code 32, half step off --------
+let k[0] = 0
+while k < 6
+  let vb[0] = (floor(32/(2^k)) - 2*floor(32/(2^(k+1))))*vs
+  alter vp$&k dc = $&vb
+  alter vn$&k dc = $&vb
+  let k[0] = k + 1
+end
+alter vdh dc = 0
+dc vsw -0.2 0.2 0.04
+let vd = v(x) - v(y)
+let ix = i(vax)
+wrdata untrimmed.txt vd ix
 quit 0

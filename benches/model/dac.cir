@@ -5,7 +5,9 @@ Vdd  vdd  0 @VDD@
 Vddl vddl 0 @VDD@
 Ibias vddl nib dc 1u
 Rib   nib  ibias 10k
-Xbias ibias ibdac ibc ibm vdd 0 far_bias
+Xbias ibias ibdac ibc ibm ibnl vdd 0 far_bias
+* a diode stands for far_null's reference, the next stage of IBN_NULL (0.1 uA)
+Xlnl ibnl ibnl 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * the core's and the comparator's bias diodes
 XLC ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLM ibm ibm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,7 +8,9 @@ Vdd  vdd  0 @VDD@
 Vddl vddl 0 @VDD@
 Ibias vddl nib dc 1u
 Rib   nib  ibias 10k
-Xbias ibias ibdac ibc ibm vdd 0 far_bias
+Xbias ibias ibdac ibc ibm ibnl vdd 0 far_bias
+* a diode stands for far_null's reference, the next stage of IBN_NULL (0.1 uA)
+Xlnl ibnl ibnl 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * far_dac's input diode stands for the IB_DAC load, the comparator's bias diode for IBN_CMP
 XLD ibdac ibdac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLM ibm ibm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

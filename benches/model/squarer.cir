@@ -7,12 +7,15 @@ Vdd  vdd  0 @VDD@
 Vddl vddl 0 @VDD@
 Ibias vddl nib dc 1u
 Rib   nib  ibias 10k
-Xbias ibias ibdac ibc ibm vdd 0 far_bias
+Xbias ibias ibdac ibc ibm ibnl vdd 0 far_bias
+* a diode stands for far_null's reference, the next stage of IBN_NULL (0.1 uA)
+Xlnl ibnl ibnl 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * far_dac's input diode stands for the IB_DAC load (a PMOS diode), the comparator's bias diode for IBN_CMP
 XLD ibdac ibdac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLM ibm ibm 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the core's bias diode (as XNB in far_core)
-XNB ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNBA ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNBB ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xsq xg yg da db ibc vdd 0 far_squarer
 * gates: 0.9 V +- v/2 (v = voltage of Vsw) through 1 kOhm
 Vcm cm 0 0.9
@@ -23,10 +26,12 @@ Rx xs xg 1k
 Ry ys yg 1k
 * next stage of each drain: far_sqrt's follower-driven PMOS mirror input (MPI, MF, MFS)
 Vma dla da 0
-XPA dla gpa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPA1 dla gpa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA2 dla gpa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFA vdd dla gpa 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSA gpa ibc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Vmb dlb db 0
-XPB dlb gpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB1 dlb gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB2 dlb gpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFB vdd dlb gpb 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSB gpb ibc 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

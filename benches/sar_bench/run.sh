@@ -1,19 +1,25 @@
 #!/bin/sh
-# sar_bench: far_sar's self-checking bench under Verilator (--timing), from random initial flop
-# states (+verilator+rand+reset+2) with four fixed seeds. Builds in build/sar_bench; prints the sums
-# "cases = N" and "failures = N" over the seeds; exits non-zero if a tool fails or a figure is missing.
+# ============================================================================
+# run.sh                     sar_bench: far_sar's self-checking Verilator bench
+# ============================================================================
+# Flops start random (+verilator+rand+reset+2), one run a seed. Prints the sums over the seeds
+# "cases = N" and "failures = N"; a tool that fails or a figure not printed exits non-zero.
 set -eu
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 OUT="${SIGNOFF_DIR:-$ROOT/build/sar_bench}/sar_bench"
 SEEDS="11 23 37 41"
+
+# ---- build -------------------------------------------------------------------
 rm -rf "$OUT"
 mkdir -p "$OUT"
 cd "$OUT"
 verilator --binary --timing -j 1 -Wall -Wno-UNUSEDSIGNAL -Wno-DECLFILENAME -Wno-BLKSEQ \
-    -Wno-INITIALDLY --no-sched-zero-delay --x-assign unique --x-initial unique \
+    -Wno-INITIALDLY -Wno-SYNCASYNCNET --no-sched-zero-delay --x-assign unique --x-initial unique \
     --top-module tb_far_sar -o tb_far_sar \
     "$ROOT/benches/sar_bench/tb_far_sar.sv" "$ROOT/rtl/far_sar.sv" >build.log 2>&1 \
     || { cat build.log; exit 1; }
+
+# ---- one run a seed ----------------------------------------------------------
 cases=0
 failures=0
 for s in $SEEDS; do

@@ -1,7 +1,9 @@
 #!/bin/sh
-# sar_reset: far_sar's Icarus reset test. Builds in build/sar_reset; prints "unknown_outputs = N"
-# (output bits x or z after EN low and after its release); exits non-zero if a tool fails or the
-# figure is missing.
+# ============================================================================
+# run.sh                     sar_reset: far_sar's reset test under Icarus
+# ============================================================================
+# Prints "checks = N" and "unknown_outputs = N" (output bits x or z after EN low and after its
+# release); a tool that fails or a figure not printed exits non-zero.
 set -eu
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 OUT="${SIGNOFF_DIR:-$ROOT/build/sar_reset}/sar_reset"

@@ -1,0 +1,98 @@
+* ============================================================================
+* null.ctl                   mc_trim run 1: null table, comparator thresholds
+* ============================================================================
+set num_threads=1
+* KLU and straight to gmin stepping: every .op of this rig ends in gmin stepping anyway (about 0.4 s
+* an .op instead of 0.9 s)
+option klu noopiter
+
+* ---- const-plot vectors, written by index ------------------------------------
+let vs = @VDD@
+let n = 0
+let k = 0
+let vb = 0
+let ia = 0
+let ib = 0
+
+* ---- null table: "ntab N I(INA) I(INB)" --------------------------------------
+* null state: TRIM = 1, NUL = 1, PH = 0, resistor code 32, comparator on, latch in reset
+alter vtr dc = @VDD@
+alter vnu dc = @VDD@
+alter vph dc = 0
+alter von dc = @VDD@
+repeat 64
+  let k[0] = 0
+  while k < 6
+    let vb[0] = (floor(n/(2^k)) - 2*floor(n/(2^(k+1))))*vs
+    alter vn$&k dc = $&vb
+    let k[0] = k + 1
+  end
+  op
+  let ia[0] = i(vma)
+  let ib[0] = i(vmb)
+  echo "ntab $&n $&ia $&ib"
+  * drop the analysis's plot: ngspice slows with every plot it keeps
+  destroy all
+  let n[0] = n + 1
+end
+
+* ---- comparator thresholds ---------------------------------------------------
+* TRIM = 0 cuts INA and INB from the trim paths, IREF off; the test sources give each input a base
+* current and INA the difference D on top. Each run strobes in four cycles in a row, as the search
+* does, at D + 200 nA, D, D - 200 nA, D; "above" when both decisions at D are 1. 8 halvings of
+* +-128 nA: 1 nA. Print step 50 ns (the step control places the latch's edges).
+* Base 1 uA is search +'s operating point (YO's current on INA, IREF on INB). Base 0 leaves both
+* inputs on their pedestals only: search -'s point (IREF and YO's sink cancel on INA near the
+* decision), and the null's too (YO's current near zero on INA, nothing on INB), so the null uses
+* cmp_offset_minus as its threshold.
+alter vtr dc = 0
+alter vnu dc = 0
+alter iref dc = 0
+foreach base 1e-6 0
+alter ibx dc = $base
+set lo = -128e-9
+set hi = 128e-9
+repeat 8
+  let mid = ($lo + $hi)/2
+  let iin = $base + mid
+  alter iax dc = $&iin
+  tran 50n 5u
+  let vh = 0.5*vs
+  let da = -1
+  let db = -1
+  let dc = -1
+  let dd = -1
+  meas tran da find v(cmpq) at=1.95u
+  meas tran db find v(cmpq) at=2.95u
+  meas tran dc find v(cmpq) at=3.95u
+  meas tran dd find v(cmpq) at=4.95u
+  if (da lt -0.5) | (db lt -0.5) | (dc lt -0.5) | (dd lt -0.5)
+    echo "error: a comparator decision failed to measure"
+    quit 1
+  end
+  if (da lt vh) | (dc gt vh)
+    echo "error: wrong decision at +-200 nA"
+    quit 1
+  end
+  let mid = ($lo + $hi)/2
+  if (db gt vh) & (dd gt vh)
+    set hi = "$&mid"
+  else
+    set lo = "$&mid"
+  end
+  destroy all
+end
+let lo = $lo
+let hi = $hi
+if (lo lt -127.5e-9) | (hi gt 127.5e-9)
+  echo "error: comparator offset outside +-128 nA"
+  quit 1
+end
+let off = (lo + hi)/2
+if $base = 0
+  echo "cmp_offset_minus = $&off"
+else
+  echo "cmp_offset_plus = $&off"
+end
+end
+quit 0

@@ -4,9 +4,11 @@
 two-terminal resistor between pins X and Y that replaces a 200 kOhm poly resistor, linear over
 ±200 mV at 0.9 V common mode, from 1.62 to 1.98 V and 0 to 70 C. Its core linearises a squarer with a
 square root (complementary functions, Popa 2006), in two complementary halves, so that
-R = 1/sqrt(K·IO). At every power-up a successive-approximation search sets IO through a 6-bit current
-DAC until the resistor's current at ±200 mV equals a 1.0 uA reference, in two mirrored searches whose
-mean cancels the core's and the comparator's offsets.
+R = 1/sqrt(K·IO). At every power-up a 6-bit search first nulls the core's offset at v = 0 with a
+floating correction current (far_null), then two mirrored successive-approximation searches set IO
+through a 6-bit current DAC until the resistor's current at ±200 mV equals a 1.0 uA reference; their
+mean cancels what the null leaves and the comparator's offset. The core is drawn (Magic, kit
+generators) and simulated from its extraction.
 
 ```
             VTRIM_HI   VTRIM_LO                               IREF (1.0 uA in)
@@ -18,12 +20,12 @@ mean cancels the core's and the comparator's offsets.
             +----+--------+--------+--------+----------------+                                    |
                  XG       YG       XO       YO                                                    |
             +----v--------v--------+--------+----------------+                                    |
-            |  far_core: far_squarer -> far_sqrt A, B        |                                    |
-            |  (far_fgavg) -> far_cpass: IXY = P - Q         |                                    |
-            +-----------------^--------^---------------------+                                    |
-                            IO_A     IO_B                                                         |
+            |  far_core (drawn): far_squarer -> far_sqrt A, B|<-- far_null (floating offset null)   |
+            |  (far_fgavg) -> far_cpass: IXY = P - Q         |        ^ NULL[5:0]                   |
+            +-----------------^--------^---------------------+        |                           |
+                            IO_A     IO_B                             |                           |
  IBIAS (1.0 uA) -> far_bias -> far_dac <-- CODE[5:0] -- far_sar (SystemVerilog, co-simulated) <---+
-                                                 CLK (1 MHz), EN --^      --> DONE, SAT, CODE[5:0]
+                                                 CLK (1 MHz), EN --^  --> DONE, SAT, CODE, NULL
 ```
 
 ## Results
@@ -71,11 +73,12 @@ Two commands do all set-up on a fresh machine of this kind (Debian with the EDA 
 kit under `PDK_ROOT`; each installs the Python packages it needs):
 
     make trim     # the main job: the whole circuit powers up and trims itself at tt_1v80_27C
-    make test     # the tests: pytest, then the sign-off run whole on signoff/far.toml
+    make test     # the tests: pytest, then the sign-off run whole on signoff/far.toml and far_core.toml
 
-`make trim` builds the search logic (`make cosim`: Verilator through ngspice's `vlnggen`) and runs
-`signoff sim signoff/far.toml trim --corner tt_1v80_27C`; it prints the trimmed resistance (r_kohm),
-the code, DONE's time and the supply current. `make test` takes about 25 minutes on 8 cores.
+`make trim` builds the search logic (`make cosim`: Verilator through ngspice's `vlnggen`) and the
+core's layout (`make layout`: Magic, into build/layout), and runs `signoff sim signoff/far.toml trim
+--corner tt_1v80_27C`; it prints the trimmed resistance (r_kohm), the code, the null's code, DONE's
+time and the supply current. `make test` takes about 25 minutes on 8 cores.
 
 The project needs `signoff`, the sign-off tool installed on these machines: it runs the benches at the
 corners, with fixed-seed mismatch where a row asks, and holds each figure to the specification. Only a
@@ -86,14 +89,15 @@ pending list, and SIGNOFF FAIL that something failed that is not.
 
 | path | what |
 |---|---|
-| cells/ | one subcircuit a file: far_squarer, far_fgavg, far_sqrt, far_cpass, far_core, far_dac (written by tools/gen_far_dac.py), far_bias, far_cmp, far_tg, far_trimsw, far_top |
+| cells/ | one subcircuit a file: far_squarer, far_fgavg, far_sqrt, far_cpass, far_core, far_null, far_dac (written by tools/gen_far_dac.py), far_bias, far_cmp, far_tg, far_trimsw, far_top |
+| layout/ | far_core.tcl (the core in Magic from the kit's generators: common-centroid units, dummies, guard rings), Makefile.inc (`make layout`) |
 | rtl/ | far_sar.sv (the search), far_sar_cosim.sv (one input and one output vector for d_cosim), Makefile.inc |
-| benches/ | ngspice decks (trim, startup, core_dc, core_ac, loops, noise, dac, cmp), the shared core rig and code search in benches/inc/, command benches mc_trim, model, sar_bench, sar_reset |
+| benches/ | ngspice decks (trim, startup, core_dc, core_ac, core_alone, loops, noise, dac, cmp, null), the shared core rig and code search in benches/inc/, command benches mc_trim, model, sar_bench, sar_reset |
 | meas/ | measurement code (fits, admittance, loop gain, noise, saturation margins, search emulation), tested in tests/ |
 | model/ | the model of the resistor's errors and noise (far_model.py), with parameters from block benches |
 | flow/ | the search logic through the kit's stock OpenROAD flow (sky130_fd_sc_hd), slow and fast corners |
-| tools/ | setup.sh (what the commands install), gen_far_dac.py (writes cells/far_dac.spice) |
-| signoff/ | far.toml (benches, cells, own rows, faults), far.limits.toml (the locked specification, an equal copy), pending |
+| tools/ | setup.sh (what the commands install), gen_far_dac.py (writes cells/far_dac.spice), crossings.toml and sweep.sh (`make crossings`), layout_png.py, plots.py |
+| signoff/ | far.toml (benches, cells, own rows, faults), far_core.toml (the drawn core: DRC, LVS, core_alone on its extraction, faults F1 and F3), the locked limits files (equal copies), pending |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet.md and its plots (img/, written by tools/plots.py), ports.md (block ports and the trim steering), design_review.rst (the review table) |
 | notes/ | failures.md |

@@ -144,3 +144,95 @@ Each failure met while designing, with its cause and fix. Runs are schematic unl
   from an L=13 diode (30 mV lower): 54-85 mV over the corners; pairs at 12/1 gave more margin but
   59.6 deg at ss_1v62_70C on the stability row. The loop bench's copy of far_core caught the VCN
   change until its copy was mended (copy_dix_pct 0.34%).
+
+## Revision 2: the bend under mismatch, the offset null, one cycle a bit
+
+- **The averager's tails bend the line as much as its mirror.** A per-device budget (each core
+  device's threshold moved by 5 mV in turn, code 46, ss_1v62_70C, scaled to the kit's sigma for its
+  area) gave an even-order term of 1.0% FS per sigma for each averager mirror device at 2/2 and 0.6-0.8%
+  for each tail at 10/1: a tail's current error reaches M through the weak-inversion pairs exactly as
+  the mirror's does. Fix: mirror 8/8 and tails 13/2 (12 samples: mean linearity 1.51% to 0.81%, worst
+  2.54% to 1.20%).
+- **Averager mirror at 4/8 left MG2 in triode** (-15 mV of margin, R 224 kOhm at code 46): the diode's
+  larger VSG took PD's headroom. Fix: W/L kept at 1 (8/8).
+- **Averager tails at 40/4 and 20/2.** 40/4 left them 22 mV of saturation margin at ff_1v98_0C; 20/2
+  carried 1.5 uA a tail from the L=1 diode's gate (2.3 uA more supply) and 37 mV at ff_1v98_0C. Fix:
+  13/2, about the diode's current (50.7 mV at ff_1v98_0C).
+- **Phase margin on 1 pF fell to 55.5 deg** with the averager's pairs at 20/1 and the level-shifted
+  mirror at 4/2 (their gate capacitance on GOUT and GP, the nodes of the half that carries little
+  current at +-150 mV). Fix: both kept at their sizes; the DIN capacitor at 5x5 um (+2 deg) and the
+  squarer's tail at 9/1 (+3 deg, 0.9 uA more supply), paid for by the core's cascode-bias branches at
+  0.5 uA instead of 1 (64.6 deg at ss_1v62_70C).
+- **The trim reads YO, the fit reads X.** The X and Y sides use different copies and mirrors for P and
+  Q, so their offsets are independent (sigma 224 nA at X, 157 nA at Y) and their gains differ by 1.1%
+  sigma: the trim nulls and trims Y, and that gain difference is the trimmed R's spread at X.
+- **Silent cosim width mismatch.** The search logic's library with 18 outputs ran against the 11-output
+  instance of far_top without an error (d_cosim does not check widths) and gave wrong codes. Fix: the
+  library, far_top and every deck changed together.
+- **Reset-test model wrapped to unsigned** (Icarus): `45 + (63 - 2*null_code)*4 > 0` was unsigned and
+  always true. Fix: `int'(null_code)`.
+- **Icarus 13 rejects task ports with unpacked arrays.** Fix: the table-reading task writes the module's
+  arrays directly.
+- **far_null's output resistance 0.36 GOhm at tt.** Its lvt cascodes on the mirror gate left the units
+  0.15 V of VDS. Fix: an lvt diode on the reference lifts the cascode gate; cascodes at L=4 (1.8 GOhm).
+- **far_null's PMOS gate took ~15 us to settle at ss_1v62_0C** after the supply ramp. Fix: a detector
+  and pull-down (first a PMOS pull-down, which lost drive below ~1.1 V at ss; now an NMOS behind an
+  inverter).
+- **far_null drew 4.2 uA (11.4 uA at ff_1v98_0C) with its bias open:** the detector node floated at
+  mid-rail. Fix: the inverter and pull-down return through a device gated by VGN.
+- **A false +-170 nA on YO in the null bench's transient** with every node steady: trapezoidal
+  ringing in an ammeter. Fix: method=gear in that bench.
+- **far_null's settling check failed 2 of 10 mismatch samples** because it asked each edge to move the
+  current by 0.5-1.5 u, which a sample's own step need not. Fix: each window's end is compared with the
+  same block's DC current at that code.
+- **Attempt 3 at mismatch_trim: 11 of 12 samples (mc_trim, ss_1v62_70C, extracted core).** The bend
+  cut at its sources (averager mirror 8/8, tails 13/2) and the offset nulled before the searches by
+  far_null. The miss is sample 9's linearity, 2.42%; four samples raise SAT with R in range (a search
+  at code 63). Cause: the residual bend of the averagers and the X/Y copies (12 scratch samples: mean
+  0.81%, worst 1.20% at code 46, more at the slow corner's high codes), and the offset's change from
+  the null's code 32 to the trimmed 49-60. The sign-off's 30-sample figure is in the README's table.
+- **mc_trim's null rows collided with ngspice's listing** of node NUL in each transient's initial
+  solution. Fix: the tag is `ntab`.
+- **mc_trim's repeat check failed by ~10 nA:** cells were edited while a sample ran, and its three
+  runs read cells/ live. Fix: the cells and the rig are copied into the run folder first.
+- **An .op with far_null takes twice the Newton iterations** (1204 against 625); every DC analysis of
+  the mismatch rig falls back to gmin stepping with the comparator's SR latch at its metastable point.
+  `bypass=1` and `gminsteps=0 srcsteps=0` gave wrong operating points (the latter silently through a
+  transient op), so mc_trim voids a run on "transient op".
+- **The saturation margin read -212 mV on the extracted core:** the squarer's bottom series units and
+  the layout's dummies are renumbered by extraction, so the name-based exclusion missed them. Fix:
+  meas/satmargin.py takes them from the netlist (a device joining the squarer's series node to S, or
+  with drain and source on one net).
+- **The cascode-switched DAC settled in 2.5-3.6 us.** Each code change discharged about 1 pF of
+  cascode gates (and the drivers' crowbar current) into the filtered cascode rail, which rose 340 mV
+  and recovered through a 0.5 uA diode behind 80 kOhm. Fix: the cascodes' gates stay on the rail and
+  PMOS switches below them steer each group (0.05-0.07 us to a quarter step, no more supply).
+- **The DAC bench's load was not the core's** (nfet 1/8 diodes without the averager's gates). Fix: T_O
+  copies with the averager's input gates.
+- **The far_null bias took 15 us to start** in the whole circuit: 0.1 uA charging about 4 pF of unit
+  gates on VGN, so the null searched while its current was still rising (null codes 7 and 15 with
+  nominal devices, R 191.8 and 211.2 kOhm at ss_1v62_0C and ss_1v62_70C). Fix: a power-on kick into
+  its reference (a capacitor-lifted inverter drives a PMOS pull-up until VGN is up): 3.0-4.9 us.
+- **The kick released too early** with a strong detector (1/1): it ended during the ramp, before
+  far_bias delivered IBN_NULL. Fix: the detector is one unit (0.5/8). A first kick, an nfet follower,
+  could not reach IBN's 1.09 V at ss_1v62_0C. Fix: an inverter and a PMOS kicker.
+- **A narrow pfet 0.42/20 stops at ss** ("Pclm is not positive"). Fix: a stack of 0.5/8 devices.
+- **far_null's PMOS cascodes were pfet_01v8_lvt,** a device the specification does not allow. Fix:
+  pfet_01v8 cascodes on their own gate VCP from a 25 nA diode stack.
+- **The null at VTRIM_LO** put both squarer gates at 0.8 V, where the squarer's common source leaves
+  its tail no headroom at ss_1v62_0C. Fix: the null holds both gates at VTRIM_HI.
+- **Layout: silent missing vias.** Contact centres on a half grid step made 0.255 um via1 boxes that
+  the kit's via procedure refused with only a message: opens, LVS failure. Fix: centres rounded to
+  the grid; the script errors on a short box and the Makefile fails on "must be at least".
+- **Layout: first-build DRC errors** (nwell.2a and nwell.7 by the deep n-well ring, capm.11 between the
+  two MIMs). Fix: well-aware gaps between rows; MIMs 1.5 um apart.
+- **Layout: wiring capacitance took the stability row to 56.7 deg** at ss_1v62_70C with every track
+  run across its row to metal4 lines east of the rows (50-130 fF a node). Fix: metal4 lines at each
+  net's median terminal, turned translinear units, rows ordered around M, GOUT and DIN, each MIM by
+  the squarer (60.1 deg), then the DIN capacitor at 4x4 um (61.7 deg).
+- **Layout units fall in other model bins** than one wide device (MG 10/1 against two 5/1, mirrors
+  16/2 against four 4/2), so the schematic and the extraction differed by 0.2-0.5% in current. Fix:
+  the schematic cells carry the drawn units.
+- **F1 at ss_1v62_70C gave no value:** under F1, R never reached 200 kOhm in core_alone, so the
+  bisection failed. Fix: scan, bisect, fall back to the nearest IO, and the own row r_reached.
+
