@@ -198,14 +198,17 @@ runs outside the tree; their figures are quoted here and in notes/failures.md).
        sigma at 10/1); the null sits at the outputs; row ``mismatch_trim`` and mc_trim's linearity per
        sample
      - 12 samples at code 46 (schematic): linearity mean 1.51% to 0.81%, worst 2.54% to 1.20%, none
-       over 2%; the sign-off's 30 samples are in the README's table
+       over 2%. The sign-off's 30 samples at the trimmed codes (extracted core): mean 1.07%, worst
+       2.42% (one sample over 2%); mismatch_trim 28 of 30, listed
    * - R18
      - one null at the mid code does not follow a large offset
      - offset at v = 0 cut at its cheap sources (the averager's mirror and tails); mc_trim prints each
        sample's offset at codes 8, 32 and 56 before and after the null
-     - 12 samples (schematic): offset at YO, which both searches read, sigma 157 nA (220 nA before
-       the area); the searches' codes and the residuals per sample are in mc_trim's output of the
-       sign-off run
+     - 12 samples at code 46 (schematic): offset at YO, which both searches read, sigma 157 nA (220 nA
+       before the area). The sign-off's 30 samples (extracted core): the offset at X at code 32 has a
+       sigma of 145 nA before the null and 104 nA after it, and in 13 samples one search ends at
+       code 63 (SAT raised, R within 4% in 12): the null does not follow the offset from code 32 to
+       the slow hot corner's codes 33-61 (listed, ``search_rails``)
    * - R19
      - the DAC's dumps cannot pay for the source fix
      - far_dac keeps its currents; its units are now steered by switches below cascodes whose gates
@@ -219,7 +222,8 @@ runs outside the tree; their figures are quoted here and in notes/failures.md).
      - the offset after trim inherits the comparator's offset
      - reported: mc_trim prints each sample's offset after trim at v = 0; not cut further (the
        null runs in one input order)
-     - see the README's table and pending (``offset_after_trim``)
+     - 104 nA sigma at X after trim in the sign-off's 30 samples (about 21 mV against the 2 mV aim),
+       listed (``offset_after_trim``)
 
 Repairs that revision 2 needed, with their runs:
 

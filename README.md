@@ -30,40 +30,52 @@ generators) and simulated from its extraction.
 
 ## Results
 
-From `signoff run signoff/far.toml` (the sign-off run of this tree on 2026-12-25, 8 cores, about 20
-minutes); every analog figure is from the **schematic** (transistors, kit models, junction
-areas and wire-load estimates): no block is drawn yet, so nothing is extracted. Worst over the four
+From `signoff run signoff/far.toml` and `signoff run signoff/far_core.toml` (the sign-off run of this
+tree on 2026-12-25 in a fresh clone by `.ci/run`, 8 cores, 40 minutes in all). The core (far_core) is
+drawn: every row marked **extracted** simulates its extracted layout, with the other blocks as
+schematics (transistors, kit models, junction areas and wire-load estimates). Worst over the four
 corners tt_1v80_27C, ss_1v62_0C, ss_1v62_70C, ff_1v98_0C unless a corner is named.
 
 | row | limit | result | source, run |
 |---|---|---|---|
-| function_tt: R after power-up trim, tt_1v80_27C | 194-206 kOhm | 200.8 kOhm, met | schematic, trim.sp |
-| r_trim: R after trim, every corner | 194-206 kOhm | 200.0-201.4 kOhm, met | schematic, trim.sp |
-| done_time: EN to DONE, 1 MHz | <= 40 us | 35.0 us, met | schematic + co-simulated logic, trim.sp |
-| idd: supply current after trim, tt | <= 30 uA | 28.0 uA, met (core 20.1, DAC 5.3, bias 3.6 from core_dc) | schematic, trim.sp |
-| startup: bias settled after the supply ramp | <= 10 us | 1.0-5.1 us, met | schematic, startup.sp |
-| linearity: deviation over ±200 mV at the trimmed code | <= 1% FS | 0.22-0.43%, met | schematic core, core_dc.sp |
-| bandwidth: \|Y\| departure up to 200 kHz, 0 and ±150 mV | <= 1 dB | 0.027-0.038 dB, met (1 dB point >= 1.02 MHz) | schematic core, core_ac.sp |
-| stability: phase margin on 1 pF | >= 60 deg | 60.4-66.9 deg, met (0.4 deg of margin at ss_1v62_70C) | schematic core, core_ac.sp |
-| mismatch_trim: 30 samples at ss_1v62_70C within ±4%, linearity < 2% | >= 0.966 | 0.567 (17 of 30), **missed**: listed | schematic, mc_trim |
-| model_agreement: model's R against the transistors' | <= 1% | 0.32-0.47%, met | model against schematic, model |
-| sar_bench: failures / cases | 0 / >= 64 | 0 / 1728, met | RTL, Verilator |
+| function_tt: R after power-up trim, tt_1v80_27C | 194-206 kOhm | 200.3 kOhm, met | extracted core, trim.sp |
+| r_trim: R after trim, every corner | 194-206 kOhm | 199.2-200.8 kOhm, met | extracted core, trim.sp |
+| done_time: EN to DONE, 1 MHz | <= 40 us | 31.0 us, met | extracted core + co-simulated logic, trim.sp |
+| idd: supply current after trim, tt | <= 30 uA | 29.3 uA, met (core 20.4, DAC 5.3, bias 3.7, null 1.0) | extracted core, trim.sp; blocks from core_dc and null |
+| startup: bias settled after the supply ramp | <= 10 us | 3.0-4.9 us, met | extracted core, startup.sp |
+| linearity: deviation over ±200 mV at the trimmed code | <= 1% FS | 0.30-0.45%, met | extracted core, core_dc.sp |
+| linearity of the core alone (far_core.toml) | <= 1% FS | 0.31-0.45%, met; DRC and LVS clean, 100.8 x 120.1 um | extracted core, core_alone.sp |
+| bandwidth: \|Y\| departure up to 200 kHz, 0 and ±150 mV | <= 1 dB | 0.021-0.027 dB, met (1 dB point >= 1.18 MHz) | extracted core, core_ac.sp |
+| stability: phase margin on 1 pF | >= 60 deg | 61.7-67.9 deg, met (66.1 deg at ss_1v62_70C on the schematic) | extracted core, core_ac.sp |
+| mismatch_trim: 30 samples at ss_1v62_70C within ±4%, linearity < 2% | >= 0.966 | 0.933 (28 of 30), **missed**: listed | extracted core, mc_trim |
+| model_agreement: model's R against the transistors' | <= 1% | 0.28-0.43%, met | model against extracted core, model |
+| sar_bench: failures / cases | 0 / >= 64 | 0 / 3680, met | RTL, Verilator |
 | sar_reset: unknown outputs after reset | 0 | 0, met | RTL, Icarus |
 | sar_route: violations | 0 | 0, met | sky130_fd_sc_hd flow, sar_flow |
-| sar_setup, sar_hold: slack, slow and fast, 5% derate | >= 0 ns | 98.6 ns, 0.16 ns, met | sky130_fd_sc_hd flow, sar_flow |
-| noise at 1 kHz, tt (stretch) | <= 1.5 pA/rtHz | 15.2 pA/rtHz, missed (flicker of the averagers and T_O) | schematic, noise.sp (.noise, code static: an estimate) |
-| linearity over ±300 mV (stretch) | <= 1% FS | 0.34-1.97%, missed at three corners | schematic core, core_dc.sp |
-| local_loops: each local loop's phase margin (own) | >= 60 deg | 72.9-77.2 deg, met | schematic core, loops.sp |
-| sat_margin: least saturation margin in the core (own) | >= 50 mV | 54.5-85.3 mV, met | schematic core, core_dc.sp |
-| r_trim_ibias: R after trim at IBIAS 0.86 and 1.14 uA (own) | 194-206 kOhm | 200.8-203.2 kOhm, met | schematic, trim.sp |
-| sat_iref_open, done_iref_open: IREF open (own) | SAT 1, <= 40 us | SAT 1, 35.0 us, met | schematic, trim.sp |
-| sat_ibias_open, done_ibias_open: IBIAS open (own) | SAT 1, <= 40 us | SAT 1 (code 63), 35.0 us, met | schematic, trim.sp |
-| DAC range, steps, half step (own) | 0.58-0.62, 1.55-1.65 uA; 12-20 nA; 5-11 nA | 0.598-0.604, 1.589-1.604 uA; 15.7-15.9 nA; 8.9-9.0 nA, met | schematic, dac.sp |
-| comparator offset, resolution (own) | ±10 nA; right at ±8 nA | -0.5 to 0.5 nA; right, met (nominal devices; under mismatch sigma about 19 nA in 9 of 10 samples, the tenth beyond +-64 nA: listed) | schematic, cmp.sp |
+| sar_setup, sar_hold: slack, slow and fast, 5% derate | >= 0 ns | 97.7 ns, 0.16 ns, met | sky130_fd_sc_hd flow, sar_flow |
+| noise at 1 kHz, tt (stretch) | <= 1.5 pA/rtHz | 12.2 pA/rtHz, missed | extracted core, noise.sp (.noise, code static: an estimate) |
+| linearity over ±300 mV (stretch) | <= 1% FS | 0.32-0.96%, met | extracted core, core_dc.sp |
+| local_loops: each local loop's phase margin (own) | >= 60 deg | 63.2-65.7 deg, met | schematic copy of the core, loops.sp |
+| sat_margin: least saturation margin in the core (own) | >= 50 mV | 55.2-92.7 mV, met | extracted core, core_dc.sp |
+| r_trim_ibias: R after trim at IBIAS 0.86 and 1.14 uA (own) | 194-206 kOhm | 199.4-200.9 kOhm, met | extracted core, trim.sp |
+| sat_iref_open, done_iref_open: IREF open (own) | SAT 1, <= 40 us | SAT 1, 31.0 us, met | extracted core, trim.sp |
+| sat_ibias_open, done_ibias_open: IBIAS open (own) | SAT 1, <= 40 us | SAT 1, 31.0 us, met | extracted core, trim.sp |
+| DAC range, steps, half step, settling (own) | 0.58-0.62, 1.55-1.65 uA; 12-20 nA; 5-11 nA; <= 0.4 us | 0.598-0.604, 1.589-1.605 uA; 15.7-15.9 nA; 8.9-9.0 nA; 0.057-0.072 us, met | schematic, dac.sp |
+| offset null: step, range, steps, mid codes, output resistance, settling, supply (own) | 12.5 nA ±10%; ±31.5 u ±10%; 0.75-1.25 u; ±u/2 within u; >= 1 GOhm; <= 0.4 us; <= 1 uA | 12.44-12.49 nA; ±392-393 nA; 0.999-1.000 u; ±0.50 u; 2.5-4.2 GOhm; 0.10-0.18 us; 0.97 uA, met | schematic, null.sp |
+| comparator offset, resolution (own) | ±10 nA; right at ±8 nA | -0.5 to 0.5 nA; right, met (nominal devices; under mismatch it is listed) | schematic, cmp.sp |
 
-The sign-off run ends SIGNOFF OPEN: everything that failed is on the pending list.
+Under mismatch (mc_trim, the sign-off's 30 samples at ss_1v62_70C, extracted core): the untrimmed
+resistor at code 32 is 222 kOhm mean with 8.6 kOhm sigma (204.5-234.5 kOhm); its offset current at
+v = 0 has a sigma of 145 nA before the null and 104 nA after the null and the trim (about 21 mV at the
+terminals); R after trim is 200.0 kOhm mean with 2.0% sigma (192.1-209.4 kOhm); linearity 1.07% mean,
+2.42% worst. 13 samples end with a search at code 63 (SAT raised), 12 of them with R within ±4%.
 
-The datasheet (first cut, schematic, with its curves) is `doc/datasheet.md`. What is not met or not
+The sign-off run ends SIGNOFF OPEN for far (everything that failed is on the pending list) and SIGNOFF
+PASS for far_core (DRC, LVS, the core's own linearity, faults F1 and F3). Faults F2 (a DAC weight slip,
+caught by dac_monotonic) and F4 (the decision's sense in search -, caught by sar_bench) are caught in
+far.toml.
+
+The datasheet (second cut, with its curves and the core's layout) is `doc/datasheet.md`. What is not met or not
 built is listed, with its reason, in `signoff/pending`; the review findings
 and their runs are in `doc/design_review.rst`; design failures met on the way in `notes/failures.md`.
 
@@ -78,7 +90,7 @@ kit under `PDK_ROOT`; each installs the Python packages it needs):
 `make trim` builds the search logic (`make cosim`: Verilator through ngspice's `vlnggen`) and the
 core's layout (`make layout`: Magic, into build/layout), and runs `signoff sim signoff/far.toml trim
 --corner tt_1v80_27C`; it prints the trimmed resistance (r_kohm), the code, the null's code, DONE's
-time and the supply current. `make test` takes about 25 minutes on 8 cores.
+time and the supply current. `make test` takes about 40 minutes on 8 cores (the mismatch row's 30 samples take 30 of them).
 
 The project needs `signoff`, the sign-off tool installed on these machines: it runs the benches at the
 corners, with fixed-seed mismatch where a row asks, and holds each figure to the specification. Only a

@@ -185,12 +185,13 @@ Each failure met while designing, with its cause and fix. Runs are schematic unl
 - **far_null's settling check failed 2 of 10 mismatch samples** because it asked each edge to move the
   current by 0.5-1.5 u, which a sample's own step need not. Fix: each window's end is compared with the
   same block's DC current at that code.
-- **Attempt 3 at mismatch_trim: 11 of 12 samples (mc_trim, ss_1v62_70C, extracted core).** The bend
-  cut at its sources (averager mirror 8/8, tails 13/2) and the offset nulled before the searches by
-  far_null. The miss is sample 9's linearity, 2.42%; four samples raise SAT with R in range (a search
-  at code 63). Cause: the residual bend of the averagers and the X/Y copies (12 scratch samples: mean
-  0.81%, worst 1.20% at code 46, more at the slow corner's high codes), and the offset's change from
-  the null's code 32 to the trimmed 49-60. The sign-off's 30-sample figure is in the README's table.
+- **Attempt 3 at mismatch_trim: 28 of 30 samples (0.933; the sign-off run, ss_1v62_70C, extracted
+  core).** The bend cut at its sources (averager mirror 8/8, tails 13/2) and the offset nulled before
+  the searches by far_null. Sample 9 misses on linearity (2.42%), sample 18 on R (+4.72%, search + at
+  code 63). 13 samples raise SAT with a search at code 63. Cause: the averagers' residual bend (12
+  scratch samples: mean 0.81%, worst 1.20% at code 46), and the offset's change from the null's code
+  32 to the trimmed 33-61, with the slow hot corner trimming near the top of the DAC's range. Next: a
+  null whose step follows IO (its bias from the DAC), or the null taken at the searches' codes.
 - **mc_trim's null rows collided with ngspice's listing** of node NUL in each transient's initial
   solution. Fix: the tag is `ntab`.
 - **mc_trim's repeat check failed by ~10 nA:** cells were edited while a sample ran, and its three
