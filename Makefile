@@ -5,11 +5,12 @@
 #   make layout   far_core's layout from its Magic script (build/layout/far_core.gds)
 #   make crossings   longer sweeps, outside CI; their results, failures too, go to runs/
 #   make plots       the datasheet's plots (doc/img) from the last sign-off run
+#   make model-yield the trim's yield over 1000 model draws at ss_1v62_70C (runs/model_yield.txt)
 SHELL := /bin/bash
 .DEFAULT_GOAL := help
 PYTHON ?= python3
 
-.PHONY: help setup trim test pytest signoff dac-cell check-generated crossings plots
+.PHONY: help setup trim test pytest signoff dac-cell check-generated crossings plots model-yield
 
 help:
 	@sed -n 's/^#   //p' Makefile
@@ -43,6 +44,11 @@ check-generated:
 # the core's and the trim's benches at the specification's crossings (recorded in runs/)
 crossings: setup cosim layout
 	sh tools/sweep.sh crossings
+
+# block samples of the model's parameters, then 1000 draws trimmed by the model (about 15 minutes
+# on two cores); the record, misses too, goes to runs/model_yield.txt
+model-yield: setup layout
+	$(PYTHON) tools/model_yield.py
 
 # the datasheet's plots, from build/signoff/far/spec (run `make signoff` first); matplotlib only here
 plots:

@@ -1,27 +1,27 @@
-far_cmp bench: offset by bisection, decisions at +-8 nA about it in both input orders, kickback
-* The comparator at its use: INA and INB fed 1.0 uA (+ the difference D = I(INA) - I(INB)) from current
-* sources with 1 GOhm across them and 0.2 pF on each pin (the steering switches and wiring); IBN from a
-* kit pfet source; CLK (1 MHz), CMP_EN and ON from kit buffers driven by PWL with 1 ns edges; CMP loaded
-* by a kit buffer (its next stage). Each run strobes four times (falling CLK at 1.5, 3.5, 5.5, 7.5 us,
-* CMP_EN high in the odd cycles as the search drives it): D = +200 nA, x, -200 nA, x. The inputs step
-* 0.1 us after the rising edges (2 ns edges), 1.4 us ahead of the next strobe. The decisions at x, one
-* after a 1 and one after a 0, are read just before the rising edges at 4 and 8 us.
-* ord = 1: the step is on INA (IA = 1u + D); ord = -1: on INB (IB = 1u - D).
+* cmp: offset, resolution and kickback of far_cmp
+* ============================================================================
+* cmp.sp                     comparator offset, +-8 nA decisions, kickback
+* ============================================================================
 
+* ---- stimulus parameters -----------------------------------------------------
+* dx: D = I(INA) - I(INB) in the decision cycles; ord = 1 steps INA, -1 steps INB
 .param dx = 0 dbig = 200n ord = 1 onv = {vdd}
 .param ka = {(1+ord)/2} kb = {(1-ord)/2}
 
-VDD vdd 0 {vdd}
+* ---- supply and block --------------------------------------------------------
+VDD   vdd 0 {vdd}
 VMEAS vdd vddc 0
-XDUT ina inb clk cmp_en on cmp ibn vddc 0 far_cmp
+XDUT  ina inb clk cmp_en on cmp ibn vddc 0 far_cmp
 
-* IBN: 1 uA from a kit pfet mirror (saturates to zero current when the block opens its path)
-IREFB pd 0 1u
-XPB1 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPB2 ibnm pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VMIB ibnm ibn 0
+* ---- IBN: 1 uA from a kit pfet mirror ----------------------------------------
+* it saturates to zero current when the block opens its path
+IREFB pd   0  1u
+XPB1  pd   pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB2  ibnm pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VMIB  ibnm ibn 0
 
-* inputs: current sources, 1 GOhm across, 0.2 pF each
+* ---- inputs: 1.0 uA + D, 1 GOhm across, 0.2 pF each (switches and wiring) ----
+* D = +200 nA, dx, -200 nA, dx; steps 0.1 us after the rising edges, 2 ns edges
 IA 0 ina pwl(0 {1u+ka*dbig} 2.1u {1u+ka*dbig} 2.102u {1u+ka*dx} 4.1u {1u+ka*dx} 4.102u {1u-ka*dbig}
 + 6.1u {1u-ka*dbig} 6.102u {1u+ka*dx} 9u {1u+ka*dx})
 IB 0 inb pwl(0 {1u-kb*dbig} 2.1u {1u-kb*dbig} 2.102u {1u-kb*dx} 4.1u {1u-kb*dx} 4.102u {1u+kb*dbig}
@@ -31,15 +31,18 @@ RB inb 0 1G
 CA ina 0 0.2p
 CB inb 0 0.2p
 
-* logic inputs through kit buffers
+* ---- CLK (1 MHz), CMP_EN, ON: PWL with 1 ns edges through kit buffers --------
+* strobes at the falling CLK edges 1.5, 3.5, 5.5, 7.5 us; CMP_EN high in the odd cycles, as the
+* search drives it
 VCLKS clks 0 pwl(0 {vdd} 0.499u {vdd} 0.5u 0 0.999u 0 1u {vdd}) r=0
-VENS ens 0 pwl(0 0 1.01u 0 1.011u {vdd} 2.01u {vdd} 2.011u 0 3.01u 0 3.011u {vdd} 4.01u {vdd} 4.011u 0
+VENS  ens  0 pwl(0 0 1.01u 0 1.011u {vdd} 2.01u {vdd} 2.011u 0 3.01u 0 3.011u {vdd} 4.01u {vdd} 4.011u 0
 + 5.01u 0 5.011u {vdd} 6.01u {vdd} 6.011u 0 7.01u 0 7.011u {vdd} 8.01u {vdd} 8.011u 0)
-VONS ons 0 pwl(0 0 0.1u 0 0.101u {onv})
-XBC clks 0 0 vdd vdd clk sky130_fd_sc_hd__buf_1
-XBE ens 0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_1
-XBO ons 0 0 vdd vdd on sky130_fd_sc_hd__buf_1
-* next stage of CMP
+VONS  ons  0 pwl(0 0 0.1u 0 0.101u {onv})
+XBC clks 0 0 vdd vdd clk    sky130_fd_sc_hd__buf_1
+XBE ens  0 0 vdd vdd cmp_en sky130_fd_sc_hd__buf_1
+XBO ons  0 0 vdd vdd on     sky130_fd_sc_hd__buf_1
+
+* ---- next stage of CMP -------------------------------------------------------
 XBQ cmp 0 0 vdd vdd cmpq sky130_fd_sc_hd__buf_1
 
 .control
@@ -50,8 +53,9 @@ set hi = 64e-9
 set fail = 0
 set kmax = 0
 
-* one run at D = x: sets decb, decd (1/0) and checks the preconditioning strobes
-* ---- ends of the range must give 0 and 1
+* ---- ends of the range: 0 at -64 nA, 1 at +64 nA -----------------------------
+* decisions at dx read just before the rising edges at 4 and 8 us (db after a 1, dd after a 0);
+* da and dc check the +-200 nA strobes
 alterparam dx = $lo
 reset
 tran 2n 8.2u
@@ -88,13 +92,14 @@ if (db lt vh) | (dd lt vh)
   echo "error: wrong decision at the high end of the range"
   quit 1
 end
-* ---- bisection: 7 runs, 1 nA resolution; above = both decisions 1
+
+* ---- offset: bisection, 7 runs to 1 nA; above when both decisions are 1 ------
 repeat 7
   let mid = ($lo + $hi)/2
   alterparam dx = $&mid
   reset
   tran 2n 8.2u
-let vh = 0.5*vecmax(v(vdd))
+  let vh = 0.5*vecmax(v(vdd))
   let db = -1
   let dd = -1
   meas tran db find v(cmpq) at=3.95u
@@ -115,7 +120,8 @@ set off = "$&off"
 let off_na = $off*1e9
 echo "offset_na = $&off_na"
 
-* ---- decisions at +-8 nA about the offset, both orders; kickback from these runs
+
+* ---- decisions at +-8 nA about the offset, both orders; kickback -------------
 set ok = 1
 foreach o 1 -1
   foreach s 1 -1
@@ -124,7 +130,7 @@ foreach o 1 -1
     alterparam dx = $&x
     reset
     tran 2n 8.2u
-let vh = 0.5*vecmax(v(vdd))
+    let vh = 0.5*vecmax(v(vdd))
     let db = -1
     let dd = -1
     meas tran db find v(cmpq) at=3.95u
@@ -186,7 +192,8 @@ echo "decide_ok = $ok"
 let kick_mv = $kmax*1e3
 echo "kick_mv = $&kick_mv"
 
-* ---- powered down (ON = 0): supply current of the block, its IBN included
+
+* ---- powered down (ON = 0): supply current, IBN included ---------------------
 alterparam ord = 1
 alterparam dx = 0
 alterparam onv = 0

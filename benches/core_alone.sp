@@ -3,7 +3,7 @@
 * core_alone.sp              extracted core, IO bisected, +-200 mV
 * ============================================================================
 
-* ---- supply and bias currents --------------------------------------------------
+* ---- supply and bias currents ------------------------------------------------
 * bench sources with 1 GOhm output resistance, each sourced from VDD
 Vdd  vdd  0   {vdd}
 Ibn  vdd  ibn dc 1u
@@ -13,7 +13,7 @@ Roa  vdd  ioa 1G
 Iob  vdd  iob dc 1u
 Rob  vdd  iob 1G
 
-* ---- pins: 0.9 V +- v/2 through 1 kOhm, v the voltage of Vsw -------------------
+* ---- pins: 0.9 V +- v/2 through 1 kOhm, v the voltage of Vsw -----------------
 Vcm  cm   0   0.9
 Vsw  sw   0   0
 Ex   xs   cm  sw 0 0.5
@@ -39,7 +39,7 @@ let k = 0
 let cross = -1
 let best = 0
 
-* ---- R against IO, 16 points from 0.2 to 5 uA ---------------------------------
+* ---- R against IO, 16 points from 0.2 to 5 uA --------------------------------
 while k < 16
   let io[0] = 0.2e-6 * 25^(k/15)
   alter ioa dc = $&io
@@ -50,7 +50,7 @@ while k < 16
   let k[0] = k + 1
 end
 
-* ---- IO for 200 kOhm --------------------------------------------------------------
+* ---- IO for 200 kOhm ---------------------------------------------------------
 * R falls as IO rises: bisect in the first step that crosses 200 kOhm. A core that
 * never reaches it keeps the scanned IO nearest 200 kOhm, and its own row fails.
 let k[0] = 0
@@ -90,7 +90,7 @@ if cross >= 0
   let io[0] = sqrt(lo*hi)
 end
 
-* ---- at that IO: two-point R, then the sweep for the fit -----------------------
+* ---- at that IO: two-point R, then the sweep for the fit ---------------------
 alter ioa dc = $&io
 alter iob dc = $&io
 dc vsw -0.2 0.2 0.4

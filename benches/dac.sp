@@ -77,7 +77,7 @@ Xbh ah 0 0 vddl vddl dh sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 
-* ---- results: in the const plot, written by index; -1 = not measured --------
+* ---- results: in the const plot, written by index; -1 = not measured ---------
 let ia = vector(64)*0 - 1
 let ib = vector(64)*0 - 1
 let vd = vector(2)*0 - 1
@@ -102,7 +102,7 @@ let nseq = length(seq)
 let tq = vector(nseq)*0 - 1
 let th = vector(nseq)*0 - 1
 
-* ---- every code at DC -------------------------------------------------------
+* ---- every code at DC --------------------------------------------------------
 op
 let vd[0] = v(vdd)
 let c = 0
@@ -197,7 +197,7 @@ op
 let ihalf[0] = i(vsa)
 alter vph dc = 0
 
-* ---- settling measures ------------------------------------------------------
+* ---- settling measures -------------------------------------------------------
 * settle: the last time in (t0, t1] at which x lies more than band from x0, less t0 (0 if none)
 define settle(t, x, x0, band, t0, t1) vecmax((t gt t0)*(t le t1)*(abs(x - x0) gt band)*(t - t0))
 * inside: 1 when t holds a point in (t0, t1]

@@ -115,7 +115,7 @@ Xbias ibias ibd ibc ibm ibu vdd 0 far_bias
 Xdac  d0 d1 d2 d3 d4 d5 dh ibd ioa iob vdd 0 far_dac
 Xcore xg yg xo yo ioa iob ibc vdd 0 far_core
 Xnul  n0 n1 n2 n3 n4 n5 xo yo ibu vdd 0 far_null
-Xsw   x y xg yg xo yo vhi vlo ina inb iref trim trimb ph phb nul nulb vdd 0 far_trimsw
+Xsw   x y xg yg xo yo vhi vlo ina inb iref trim trimb ph phb nul nulb trimb trim 0 vdd vdd 0 far_trimsw
 Xcmp  ina inb clk cmpen on cmp ibm vdd 0 far_cmp
 * CMP's next stage
 Xlq cmp 0 0 vdd vdd cmpq sky130_fd_sc_hd__inv_1

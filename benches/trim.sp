@@ -45,7 +45,7 @@ Vix xf x 0
 Viy yf y 0
 .model far_sar_cosim d_cosim simulation="$ROOT/build/rtl/far_sar_cosim.so" delay=0.5n
 .include cells/far_top.spice
-Xdut x y ibias iref vhi vlo clk en done sat c0 c1 c2 c3 c4 c5 n0 n1 n2 n3 n4 n5 vdd 0 far_top
+Xdut x y ibias iref vhi vlo clk en 0 done sat c0 c1 c2 c3 c4 c5 n0 n1 n2 n3 n4 n5 vdd 0 far_top
 * next stages of the logic outputs: kit inverters
 Xl0 c0 0 0 vddb vddb l0 sky130_fd_sc_hd__inv_1
 Xl1 c1 0 0 vddb vddb l1 sky130_fd_sc_hd__inv_1

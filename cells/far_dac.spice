@@ -350,10 +350,10 @@ XCBH  NBH VCF SBH VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XSOBH IO_B GOH NBH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSDBH VSS  GDH NBH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- wire loads --------------------------------------------------------------
-Cw_vgf VGF  VDD 20f $ wire load estimate, remove when drawn (gate rail across the array)
-Cw_vcf VCF  VDD 10f $ wire load estimate, remove when drawn
-Cw_ib  IB   VSS 5f  $ wire load estimate, remove when drawn
-Cw_ioa IO_A VSS 10f $ wire load estimate, remove when drawn
-Cw_iob IO_B VSS 10f $ wire load estimate, remove when drawn
+* ---- wire load estimates, until drawn ----------------------------------------
+Cw_vgf VGF  VDD 20f  $ gate rail across the array
+Cw_vcf VCF  VDD 10f
+Cw_ib  IB   VSS 5f
+Cw_ioa IO_A VSS 10f
+Cw_iob IO_B VSS 10f
 .ends far_dac

@@ -106,11 +106,11 @@ XC5   D5  IBN S5  VSS sky130_fd_pr__nfet_01v8     w=0.5  l=4    m=32 mult=32 ad=
 XSX5  XO  B5  D5  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSY5  YO  N5  D5  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---- wire loads --------------------------------------------------------------
-Cw_vgn VGN VSS 10f $ wire load estimate, remove when drawn
-Cw_ibn IBN VSS 10f $ wire load estimate, remove when drawn
-Cw_vgp VGP VDD 10f $ wire load estimate, remove when drawn
-Cw_vcp VCP VDD 10f $ wire load estimate, remove when drawn
-Cw_xo  XO  VSS 5f  $ wire load estimate, remove when drawn
-Cw_yo  YO  VSS 5f  $ wire load estimate, remove when drawn
+* ---- wire load estimates, until drawn ----------------------------------------
+Cw_vgn VGN VSS 10f
+Cw_ibn IBN VSS 10f
+Cw_vgp VGP VDD 10f
+Cw_vcp VCP VDD 10f
+Cw_xo  XO  VSS 5f
+Cw_yo  YO  VSS 5f
 .ends far_null

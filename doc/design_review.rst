@@ -252,3 +252,79 @@ Repairs that revision 2 needed, with their runs:
      - 100.8 x 120.1 um; F3 caught by LVS and F1 by linearity; the schematic cells carry the drawn
        units, so schematic and extraction fall in the same model bins
 
+
+Findings of the review of the negative-resistance mode
+------------------------------------------------------
+
+The mode was reviewed on paper from the specification, the plan and a description of the change
+(a reversing switch of kit transmission gates in the force path, NEG gated with DONE), by worked
+cases. Each finding (R21-R31) is listed with the test or run that answers it. Figures of the
+negative mode come from benches/neg.sp (whole far_top with the extracted core, co-simulated logic)
+and benches/neg_ac.sp (a static rig of far_top's analog blocks, extracted core) in @@RUN@@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - finding (in short)
+     - test or run
+     - result
+   * - R21
+     - a resistor across X and Y during trim would pull the trim through the switches' resistance
+     - not a fault of this design: in trim the pins are cut from the core and the bench levels drive
+       only the squarer's gates (doc/ports.md section 2); neg.sp trims with 1 nF on each pin and
+       NEG high from power-up
+     - @@R21@@
+   * - R22
+     - stability with the parallel resistor: stable on any capacitance while the net resistance is
+       positive; a net negative resistance latches at the core's current limit
+     - row ``neg_stability`` (neg_ac.sp: 133 kOhm of kit poly beside the resistor, 1 pF, phase
+       margin of the net admittance at v = 0 and ±150 mV) and neg_ac's step through 1 MOhm
+     - @@R22@@
+   * - R23
+     - the resistance drifts with temperature after the trim, so the parallel resistor needs room
+     - not built: R holds at the temperature where the trim ran (the specification's condition); the
+       datasheet (section 8) states the rule for the parallel resistor
+     - open for the user's sizing; no row
+   * - R24
+     - the best-fit linearity row hides the incremental conductance that a net resistance depends on
+     - row ``neg_linearity`` (largest deviation from the line over ±200 mV, neg.sp); an incremental
+       conductance row is not built
+     - @@R24@@
+   * - R25
+     - the reversing switch could short X to Y while NEG changes
+     - interlocked kit gates (nor3b, and3b) make the pairs break before they make; neg.sp measures
+       the gap at mid-rail in both directions (bbm_down_ns, bbm_up_ns)
+     - @@R25@@
+   * - R26
+     - charge injection at each swap
+     - not measured on its own; neg.sp's staircases run after both edges and read R within the rows
+     - no figure; the gates' charge is taken on 1 nF filter capacitors in use
+   * - R27
+     - the gates' on-resistance in the force path (up to about 8 kOhm at 1.0 V, ss_1v62_0C)
+     - the squarer's gates sense the pins through their own gates, which carry no current; row
+       ``neg_r`` and ``neg_return`` compare R in both modes at every corner
+     - @@R27@@
+   * - R28
+     - the added gates load X, Y, XO and YO in the positive mode
+     - far_tg off adds about 75 fF at each end (tt); every positive row runs with the gates present
+       (trim, startup); neg_ac prints the positive mode's margin on the rig with the gates present
+     - @@R28@@
+   * - R29
+     - the offset after trim is multiplied by the net resistance
+     - neg.sp prints the offset current of the negative fit (neg_offset_na); the datasheet states it
+       at the pins for a given net resistance
+     - @@R29@@
+   * - R30
+     - NEG with SAT raised could leave a net negative resistance; the mode's gating escapes the logic
+       bench
+     - not changed: SAT is raised in samples whose R lies within ±4% (mc_trim), so the mode is not
+       cut by SAT; the user reads SAT. The gating is in kit cells and tested by neg.sp (NEG high from
+       power-up, low at 67 us, high at 89 us) and by the planted fault F5
+     - @@R30@@
+   * - R31
+     - every row ran in the positive mode only; the mode's supply
+     - own rows ``neg_r``, ``neg_linearity``, ``neg_stability``, ``neg_return``; neg.sp prints the
+       supply current in the negative mode (neg_idd_ua)
+     - @@R31@@

@@ -2,15 +2,9 @@
 # ============================================================================
 # run.sh                     sar_flow: far_sar placed, routed and timed
 # ============================================================================
-# The kit's stock OpenROAD flow (sky130hd), then the routed block timed at the slow and the fast
-# corner, one corner a session, with the SDC's 5% derate. Figures:
-#   violations     = router DRC + KLayout DRC of the final GDS + antenna + unrouted nets
-#   setup_slack_ns = worst setup slack over slow and fast (ns)
-#   hold_slack_ns  = worst hold slack over slow and fast (ns)
-# Works in $SIGNOFF_DIR when set, else build/flow, cleared first. A flow that fails or a figure
-# that can't be read exits non-zero.
 set -eu
 
+# ---- work folder: $SIGNOFF_DIR or build/flow, this design's part cleared -----
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
 mkdir -p "$work"
@@ -28,6 +22,7 @@ for d in logs objects reports results; do rm -rf "$work/$d/sky130hd/far_sar"; do
 
 fail() { echo "flow/run.sh: $*" >&2; exit 1; }
 
+# ---- the kit's stock OpenROAD flow, sky130hd ---------------------------------
 start=$(date +%s)
 if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" NUM_CORES="$cores" finish drc >"$work/flow.log" 2>&1; then
@@ -44,7 +39,7 @@ rpts=$work/reports/sky130hd/far_sar/base
 drc=$(python3 -c "import json,sys; print(int(json.load(open(sys.argv[1]))['detailedroute__route__drc_errors']))" \
       "$logs/5_2_route.json") || fail "no DRC count in $logs/5_2_route.json"
 
-# ---- size of the routed block ----------------------------------------------------------
+# ---- size of the routed block ------------------------------------------------
 size=$(python3 - "$logs/6_report.json" <<'PY'
 import json, sys
 d = json.load(open(sys.argv[1]))
@@ -69,6 +64,7 @@ number() {
     printf '%s\n' "$v"
 }
 
+# ---- timing: slow and fast corner, one session each, the SDC's 5% derate -----
 # sta CORNER LIB: the routed block timed at one corner, into $work/sta_CORNER.log
 sta() {
     FAR_CORNER=$1 FAR_LIB=$2 FAR_RESULTS=$res FAR_SDC=$root/flow/far_sar.sdc \
@@ -85,6 +81,7 @@ hold_fast=$(number hold_ns "$work/sta_fast.log")
 antenna=$(number antenna "$work/sta_slow.log")
 unrouted=$(number unrouted "$work/sta_slow.log")
 
+# ---- figures: the worst of the two corners -----------------------------------
 # the same layout in both sessions: its wiring counts once
 violations=$(( drc + gds_drc + antenna + unrouted ))
 echo "size: $size"

@@ -1,8 +1,9 @@
 # ============================================================================
 # sta.tcl                    far_sar's routed timing at one corner
 # ============================================================================
-# openroad -exit -no_init flow/sta.tcl, with FAR_CORNER (slow or fast), FAR_LIB, FAR_RESULTS and
-# FAR_SDC set (flow/run.sh sets them).
+
+# ---- inputs: FAR_CORNER (slow or fast), FAR_LIB, FAR_RESULTS, FAR_SDC --------
+# set by flow/run.sh, which runs openroad -exit -no_init flow/sta.tcl
 foreach v {FAR_CORNER FAR_LIB FAR_RESULTS FAR_SDC} {
   if {![info exists ::env($v)]} { puts stderr "sta.tcl: $v not set"; exit 1 }
 }
@@ -11,6 +12,8 @@ foreach f [list $::env(FAR_LIB) $res/6_final.odb $res/6_final.spef $::env(FAR_SD
   if {![file readable $f]} { puts stderr "sta.tcl: cannot read $f"; exit 1 }
 }
 
+
+# ---- the routed block --------------------------------------------------------
 read_liberty $::env(FAR_LIB)
 read_db $res/6_final.odb
 read_sdc $::env(FAR_SDC)
@@ -24,6 +27,8 @@ report_parasitic_annotation -report_unannotated
 # it is asynchronous and bounded by set_max_delay in the SDC)
 check_setup -verbose
 
+
+# ---- slack and wiring checks -------------------------------------------------
 set setup [sta::worst_slack_cmd max]
 set hold  [sta::worst_slack_cmd min]
 report_checks -path_delay max -format full_clock_expanded

@@ -1,16 +1,15 @@
 # ============================================================================
 # Makefile.inc               far_core layout, written into build/layout
 # ============================================================================
-#   make layout       far_core.gds from layout/far_core.tcl (Magic, the kit's generators)
-#   make layout-png   doc/img/far_core_layout.png from that GDS (KLayout)
-# Also usable alone: make -f layout/Makefile.inc layout
+# Included by the top Makefile, and usable alone (make -f layout/Makefile.inc layout).
 
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 .PHONY: layout layout-png
 
-# always rebuilt (about a second). A Tcl error leaves no GDS; a kit procedure that
+# ---- far_core.gds from layout/far_core.tcl, Magic and the kit's generators ---
+# Always rebuilt (about a second). A Tcl error leaves no GDS; a kit procedure that
 # refuses a size only prints "must be at least": either fails the target.
 layout:
 	rm -rf build/layout
@@ -20,5 +19,6 @@ layout:
 	@! grep "must be at least" build/layout/magic.log || { rm -f build/layout/far_core.gds; echo "layout: a kit procedure refused a size"; exit 1; }
 	@grep '^far_core:' build/layout/magic.log
 
+# ---- doc/img/far_core_layout.png from that GDS, KLayout ----------------------
 layout-png: layout
 	$(LAYOUT_PYTHON) tools/layout_png.py

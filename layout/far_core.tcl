@@ -1,16 +1,13 @@
 # ============================================================================
 # far_core.tcl               far_core drawn from the kit's generators
 # ============================================================================
-# Every device is cut into units of one generator cell. A row holds segments of
-# units, each in its own well and guard ring; terminals rise on metal2 to the
-# row's channel of metal3 tracks, one a net, and nets that leave the row meet on
-# metal4 spines that stand near their terminals.
 
 set out build/layout
 
-# ---- devices: one line a group, its unit's size (um), units, D G S ----------
-# Units of a group are separate instances, joined in parallel (or in series
-# where the schematic has them so); a MIM's terminals are top and bottom plate.
+# ---- devices: one line a group, its unit's size (um), units, D G S -----------
+# Every device is cut into units of one generator cell. Units of a group are
+# separate instances, joined in parallel (or in series where the schematic has
+# them so); a MIM's terminals are top and bottom plate.
 #       device  type   w     l     n    D      G      S
 set device_table {
         SA1     nlvt   1     8     1    DA     XG     SA1
@@ -79,7 +76,10 @@ set device_table {
         NVN     n      0.5   13    1    VCN    VCN    VSS
 }
 
-# ---- rows, south to north: channel side, then segments --------------------------
+# ---- rows, south to north: channel side, then segments -----------------------
+# A row holds segments of units, each in its own well and guard ring; terminals
+# rise on metal2 to the row's channel of metal3 tracks, one a net, and nets that
+# leave the row meet on metal4 spines that stand near their terminals.
 # A segment is a well, its units flat or turned, and the units west to east; "-"
 # is a dummy of the next unit's kind with every terminal on the segment's body net.
 # Turned units stand with their drain toward the channel and their source strapped
@@ -105,7 +105,7 @@ set ports {XG YG XO YO IO_A IO_B IBN VDD VSS}
 # nets whose capacitance, and coupling, cost the core phase margin on 1 pF
 set critical {DA DB GOA GOB MA MB GPA GPB PDA PDB}
 
-# ---- drawing rules (um) -------------------------------------------------------
+# ---- drawing rules (um) ------------------------------------------------------
 set gap        0.40     ;# diffusion to diffusion between flat units
 set gap_turned 0.60     ;# turned units: their gate and drain risers run side by side
 set ring_in    0.70     ;# unit edge to guard ring centreline
@@ -120,7 +120,7 @@ set mim_clear  1.50     ;# capm to foreign metal3 needs 1.34
 # a well's outer edge beyond its ring's centreline
 set well_grow {sub 0.3 nwell 0.45 iso 2.45 none 0}
 
-# ---- geometry helpers ---------------------------------------------------------
+# ---- geometry helpers --------------------------------------------------------
 proc um {v} {return [format %.3fum [expr {round($v * 200.0) / 200.0}]]}
 proc setbox {x1 y1 x2 y2} {box values [um $x1] [um $y1] [um $x2] [um $y2]}
 proc rect {layer x1 y1 x2 y2} {setbox $x1 $y1 $x2 $y2; paint $layer}
@@ -155,7 +155,7 @@ proc tap_ring {type x1 y1 x2 y2} {
     }
 }
 
-# ---- unit cells ---------------------------------------------------------------
+# ---- unit cells --------------------------------------------------------------
 # Each unit is generated twice, gate contact north (n) and south (s); its
 # contacts and extent are read back from the saved cell.
 proc read_cell {path} {
@@ -216,7 +216,7 @@ proc make_unit {kind side} {
     return [dict create cell $cell x1 $x1 y1 $y1 x2 $x2 y2 $y2 yc $yc terms $terms]
 }
 
-# ---- tables into dictionaries -------------------------------------------------
+# ---- tables into dictionaries ------------------------------------------------
 set devices [dict create]
 foreach {name type w l n d g s} $device_table {
     set kind $type/$w/$l
@@ -262,7 +262,7 @@ foreach row $rows {
     }
 }
 
-# ---- segments: units and rings --------------------------------------------------
+# ---- segments: units and rings -----------------------------------------------
 load far_core
 
 # a unit turned clockwise by 90 (drain north) or 270 degrees (drain south)
@@ -347,7 +347,7 @@ proc draw_rings {seg ring y0} {
     }
 }
 
-# ---- pass 1: each row's segments, extent and nets; rows centred on one axis ------
+# ---- pass 1: each row's segments, extent and nets; rows centred on one axis ---
 proc lay_row {row x} {
     global seg_gap
     set laid {}
@@ -381,7 +381,7 @@ foreach row $rows {
     lappend layout $row
 }
 
-# ---- pass 2: rows stacked south to north, their tracks and terminals -------------
+# ---- pass 2: rows stacked south to north, their tracks and terminals ---------
 set y 0.0
 set last ""
 set stacked {}
@@ -449,7 +449,7 @@ foreach row $layout {
     lappend stacked $row
 }
 
-# ---- spines: a metal4 line for each net that more than one row or a port uses ----
+# ---- spines: a metal4 line for each net that more than one row or a port uses ---
 # Each stands on the free grid slot nearest the median of its net's terminals, so
 # that tracks stay short; slots clear other spines and the MIMs by a pitch.
 set uses [dict create]
@@ -489,7 +489,7 @@ foreach s [lsort -integer -decreasing -index 1 $spines] {
     lappend taken [list $slot $y1 $slot $y2]
 }
 
-# ---- draw: units, rings, risers, tracks, spines ----------------------------------
+# ---- draw: units, rings, risers, tracks, spines ------------------------------
 foreach row $stacked {
     set axis [dict get $row axis]
     set ty [dict get $row ty]
@@ -547,7 +547,7 @@ dict for {net xs} $spine_x {
     }
 }
 
-# ---- write ----------------------------------------------------------------------
+# ---- write -------------------------------------------------------------------
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 puts [format "far_core: %.2f x %.2f um" [expr {($bx2 - $bx1) * 0.005}] [expr {($by2 - $by1) * 0.005}]]

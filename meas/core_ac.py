@@ -1,8 +1,11 @@
-"""Post script of benches/core_ac.sp: bandwidth and phase margin from the admittance sweeps.
+# ============================================================================
+# core_ac.py                 post script of the core_ac bench
+# ============================================================================
+"""Bandwidth and phase margin from the admittance sweeps of benches/core_ac.sp.
 
 Each y_*.txt holds (f, Re Y, Im Y) rows from ngspice's wrdata of a complex vector. For each bias:
 y_dev_db is the largest |20 log10(|Y(f)| / |Y(f0)|)| for f <= 200 kHz, f0 the lowest frequency; pm_deg is
-90 + the phase of Y (deg) at the frequency where |Y| = 2 pi f C with C = 1 pF. The worst bias is printed.
+90 + the phase of Y (deg) at the frequency where |Y| = 2 pi f C with C = 1 pF. The worst bias counts.
 """
 import math
 import os

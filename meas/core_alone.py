@@ -4,10 +4,9 @@
 """Figures of benches/core_alone.sp from the files it wrote in $SIGNOFF_DIR.
 
 bisect.txt holds the IO the deck settled on (A) and the two-point R there (kOhm); diff.txt the
-sweep V(X) - V(Y) against the current into X over +-200 mV. Prints io_ua, r_bisect_kohm, r_kohm,
-offset_na and nonlin_pct (meas/fit.py's line_fit). Whether the deck reached 200 kOhm is the
-r_bisect_kohm row's to judge; a missing or garbled file, or a sweep that does not span +-200 mV,
-gives no figure.
+sweep V(X) - V(Y) against the current into X over +-200 mV, fitted by meas/fit.py's line_fit.
+Whether the deck reached 200 kOhm is the r_bisect_kohm row's to judge; a missing or garbled file,
+or a sweep that does not span +-200 mV, gives no figure.
 """
 import math
 import os

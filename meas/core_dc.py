@@ -1,9 +1,10 @@
-"""Post script of benches/core_dc.sp: fits the sweeps the deck wrote in $SIGNOFF_DIR and prints figures.
+# ============================================================================
+# core_dc.py                 post script of the core_dc bench
+# ============================================================================
+"""Line fits of the sweeps benches/core_dc.sp wrote in $SIGNOFF_DIR, and the least saturation margin.
 
 diff.txt: V(X)-V(Y), I(X), V(S) over +-300 mV at 0.9 V common mode; se.txt: the same with Y at 0.9 V and
-X over 0.7-1.1 V. Prints r_kohm, offset_na, nonlin_pct (+-200 mV), nonlin300_pct (+-300 mV), se_r_kohm,
-se_nonlin_pct, s_se_min_mv and sat_min_mv (the least saturation margin of the core's devices,
-from sat_0.txt, sat_p200.txt and sat_m200.txt). Exits non-zero when a file or a figure is missing.
+X over 0.7-1.1 V; sat_0.txt, sat_p200.txt, sat_m200.txt: the operating points at v = 0 and +-200 mV.
 """
 import os
 import sys

@@ -1,3 +1,6 @@
+# ============================================================================
+# fit.py                     straight-line fits of a resistor
+# ============================================================================
 """Straight-line fits of a resistor's current against the voltage across it.
 
 R is the best-fit slope of I against V = V(X) - V(Y) taken at the pins, so a source impedance in

@@ -1,4 +1,7 @@
-"""Post script of benches/loops.sp: loop gain, phase and gain margin of loops broken by a probe.
+# ============================================================================
+# loops.py                   loop gain and margins from probe runs
+# ============================================================================
+"""Loop gain, phase and gain margin of the loops benches/loops.sp breaks with a probe.
 
 A probe at a loop's break is a 0 V source from the driven node f to the break port r and a current source
 into f. For each loop and bias the deck writes <loop>_<bias>_tv.txt, Tv = -V(f)/V(r) with 1 V injected in
@@ -9,8 +12,6 @@ positive at low frequency for negative feedback. Phase margin: 180 deg + the pha
 lowest frequency) where |T| crosses 1, the least over every crossing. Gain margin: -20 log10 |T| where the
 phase first crosses -180 deg above the first unity crossing; if the phase stays above -180 deg to the
 sweep's end, -20 log10 |T| where the phase lags most above that crossing (gm_<loop>_bound = 1 says so).
-Prints pm_<loop>_<bias>_deg, pm_<loop>_deg and gm_<loop>_db (worst bias), fc_<loop>_mhz (unity-gain
-frequency at the worst-margin bias) and loop_pm_deg, loop_gm_db (worst loop).
 With --ref NAME the deck also wrote NAME_<bias>_t.txt, a loop gain measured another way; each loop's
 phase margin must lie within --tol deg of it (the probe's known-answer case, tests/cases/loop_probe.sp).
 """

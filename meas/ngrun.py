@@ -1,3 +1,6 @@
+# ============================================================================
+# ngrun.py                   ngspice runs of the command benches
+# ============================================================================
 """What the command benches (mc_trim, model) share: the sign-off's environment, the netlist's
 subcircuits, kit cells cut from the kit's library, and an ngspice batch run that fails on any line
 that voids a run (ngspice keeps going in batch mode after a failed analysis)."""

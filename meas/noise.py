@@ -1,3 +1,6 @@
+# ============================================================================
+# noise.py                   noise post: each device's share at 1 kHz
+# ============================================================================
 """Post script of benches/noise.sp: each device's share of the output current noise at 1 kHz.
 
 noise_dens.raw is ngspice's ASCII raw file of the noise spectral densities (V/rtHz of the 1 V/A output,

@@ -1,3 +1,6 @@
+# ============================================================================
+# post.py                    frame of every post script
+# ============================================================================
 """The frame every post script shares: read $SIGNOFF_DIR, compute the figures, print "name = value";
 a missing folder or a figure that can't be measured exits non-zero (the run then gives no value)."""
 import os

@@ -1,3 +1,6 @@
+# ============================================================================
+# satmargin.py               saturation margins from ngspice show tables
+# ============================================================================
 """Saturation margins of the core's devices from ngspice's `show m : vds vdsat` tables.
 
 ngspice prints the table in blocks of columns: a `device` row (names cut to about 20 characters), a

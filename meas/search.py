@@ -36,7 +36,7 @@ class SearchResult:
     null_code: Optional[int] = None
 
 
-# ---- inputs ----------------------------------------------------------------------
+# ---- inputs ------------------------------------------------------------------
 
 def _finite(x, what: str) -> float:
     try:
@@ -69,7 +69,7 @@ def _check_code(c, what: str = "code") -> int:
     return c
 
 
-# ---- one search ------------------------------------------------------------------
+# ---- one search --------------------------------------------------------------
 
 def _sar(keep: Callable[[int], bool]) -> int:
     """MSB first: each trial bit stays where keep(trial) holds."""
@@ -96,7 +96,7 @@ def mean_code(c_plus: int, c_minus: int) -> int:
     return (_check_code(c_plus) + _check_code(c_minus) + 1) >> 1
 
 
-# ---- the null ----------------------------------------------------------------------
+# ---- the null ----------------------------------------------------------------
 
 def null_search(d_null: Currents, th_null: float = 0.0) -> int:
     """The null code from d_null(n) = I(INA) - I(INB) at v = 0 and the comparator's threshold there.
@@ -108,7 +108,7 @@ def null_search(d_null: Currents, th_null: float = 0.0) -> int:
     return _sar(lambda t: fn(t) > th)
 
 
-# ---- the two searches --------------------------------------------------------------
+# ---- the two searches --------------------------------------------------------
 
 def search(i_plus: Currents, i_minus: Currents, i_ref: float, i_offset: float = 0.0,
            null_code: Optional[int] = None) -> SearchResult:
@@ -153,7 +153,7 @@ def search_diff(d_plus: Currents, d_minus: Currents, th_plus: float = 0.0,
     return SearchResult(cp, cm, code, saturated(cp, cm, code, null_code), null_code)
 
 
-# ---- tables from files ---------------------------------------------------------------
+# ---- tables from files -------------------------------------------------------
 
 def load_table(path: Union[str, Path]) -> list[float]:
     """A current table from a text file: lines "code current" (A), '#' comments, all 64 codes once."""

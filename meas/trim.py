@@ -1,7 +1,10 @@
-"""Post script of benches/trim.sp: the trimmed resistance from the staircase after DONE.
+# ============================================================================
+# trim.py                    post script of the trim bench
+# ============================================================================
+"""The trimmed resistance from the staircase benches/trim.sp steps through after DONE.
 
 stair.txt holds, for each of the 9 steps, V(X) - V(Y) and the current into X, both at the pins. R is the
-best-fit slope (meas/fit.py); the steps must rise one after another (a stale .meas repeats a value). Prints r_kohm, offset_na and nonlin_pct; exits non-zero on missing data.
+best-fit slope (meas/fit.py); the steps must rise one after another (a stale .meas repeats a value).
 """
 import os
 import sys

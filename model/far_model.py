@@ -1,3 +1,6 @@
+# ============================================================================
+# far_model.py               the resistor's model: equations, errors, trim
+# ============================================================================
 """far: model of the floating active resistor, its errors and its noise.
 
 The resistor (architecture section 3; Popa 2006, sections II.B-II.E):
@@ -37,6 +40,7 @@ from typing import Mapping, Sequence
 import numpy as np
 
 from meas.fit import MeasureError, line_fit
+from meas.search import null_search, search_diff
 
 BITS = 6
 CODE_MAX = (1 << BITS) - 1
@@ -270,6 +274,255 @@ def trim_error_pct(quant_pct: float, terms_pct: Mapping[str, float]) -> tuple[fl
 # architecture section 5: the trim's error terms besides quantisation (+- %, no mismatch)
 TRIM_TERMS_PCT = {"two_point_slope": 0.5, "settling": 0.2, "steering": 0.05, "leakage": 0.1,
                   "offset_after_mean": 0.3}
+
+
+# ---- the errors under mismatch ----
+#
+# Each block is a small set of parameters from its own bench at the corner (nominal or one mismatch
+# sample); the pin currents are built from them and the trim is emulated as far_sar runs it.
+#
+#   squarer      d(v) = sqrt(IOUT_A) - sqrt(IOUT_B) = d0 + d1 v + d2 v^2 + d3 v^3    (d1 = g_s,
+#                s(v) = sqrt(IOUT_A) + sqrt(IOUT_B) = s0 + s1 v + s2 v^2              V_os = -d0/d1)
+#   pass stage   IXY_s = I_U (c0 + c1 xi + c2 xi^2 + c3 xi^3),  xi = ixy_ideal/I_U    (c1 = a_sc, c0 the
+#                side's offset, c2 its bend), s = X (current into X) or Y (current out of Y),
+#                each c_k quadratic in IO through the three bench codes
+#   null         I_null,s(N) = I_0,s + sum_k N_k w_k,s         (floating: +(31.5 - N) u nominally)
+#   pins         I_s(v, code, N) = IXY_s(v, IO(code)) + I_null,s(N)
+#   null search  d(N) = I_Y(0, 32, N) against th_minus
+#   searches     d+(c) = I_Y(+V_T, c, N*) - I_REF against th_plus;  d-(c) = I_REF + I_Y(-V_T, c, N*)
+#                against th_minus;  code = (c+ + c- + 1) >> 1
+#   after trim   R, offset and linearity of I_X(v, code, N*) with DH on, fitted over +-200 mV
+
+I_UNIT = 1e-6             # A, the scale of the pass stage's polynomial
+I_REF = 1e-6              # A, IREF
+V_TRIM = 0.2              # V, VTRIM_HI - VTRIM_LO: the searches' v
+SC_CODES = (8, 32, 56)    # codes at which the pass stage is measured
+NULL_AT = 32              # the resistor's code while the null searches
+ERR_MAX_PCT = 4.0         # the mismatch row: |R/200 kOhm - 1| <= 4 %
+NONLIN_MAX_PCT = 2.0      #   and linearity under 2 % of full scale
+TRIM_POINTS = 21          # +-200 mV in 20 mV steps, as mc_trim's sweep
+
+
+def _finite_array(x, what: str) -> np.ndarray:
+    a = np.asarray(x, dtype=float)
+    if a.size == 0 or not np.all(np.isfinite(a)):
+        raise ModelError(f"{what}: empty or not finite")
+    return a
+
+
+@dataclass(frozen=True)
+class SquarerPoly:
+    """The squarer pair under mismatch: d(v) and s(v) as polynomials (sqrt(A), v in V)."""
+    d: tuple[float, float, float, float]
+    s: tuple[float, float, float]
+
+    @property
+    def g_s(self) -> float:
+        return self.d[1]
+
+    @property
+    def v_os(self) -> float:
+        """The pair's input offset, where d(v) = 0 to first order: V_os = -d0/d1 (V)."""
+        return -self.d[0] / self.d[1]
+
+    def roots(self, v) -> tuple[np.ndarray, np.ndarray]:
+        """sqrt(IOUT_A) = (s + d)/2 and sqrt(IOUT_B) = (s - d)/2 at v."""
+        v = np.asarray(v, dtype=float)
+        d = self.d[0] + v * (self.d[1] + v * (self.d[2] + v * self.d[3]))
+        s = self.s[0] + v * (self.s[1] + v * self.s[2])
+        return (s + d) / 2, (s - d) / 2
+
+
+def fit_squarer_poly(v, i_a, i_b, span: float = SPAN) -> SquarerPoly:
+    """d(v) (cubic) and s(v) (quadratic) by least squares over |v| <= span."""
+    v = _finite_array(v, "squarer v").ravel()
+    i_a = _finite_array(i_a, "squarer IOUT_A").ravel()
+    i_b = _finite_array(i_b, "squarer IOUT_B").ravel()
+    if not (v.size == i_a.size == i_b.size):
+        raise ModelError(f"squarer: {v.size}, {i_a.size}, {i_b.size} points")
+    keep = np.abs(v) <= span * (1 + 1e-6)
+    if np.count_nonzero(keep) < 7 or np.max(np.abs(v[keep])) < 0.9 * span:
+        raise ModelError(f"squarer: too few points over +-{span} V")
+    if np.any(i_a[keep] <= 0) or np.any(i_b[keep] <= 0):
+        raise ModelError("squarer: a drain current is not positive")
+    ra, rb = np.sqrt(i_a[keep]), np.sqrt(i_b[keep])
+    d = np.polyfit(v[keep], ra - rb, 3)[::-1]
+    s = np.polyfit(v[keep], ra + rb, 2)[::-1]
+    if d[1] <= 0:
+        raise ModelError(f"squarer: sqrt(IOUT_A) - sqrt(IOUT_B) falls as v rises (g_s = {d[1]:.4g})")
+    return SquarerPoly(d=tuple(float(x) for x in d), s=tuple(float(x) for x in s))
+
+
+def fit_pass(x_ideal, ixy) -> tuple[float, float, float, float]:
+    """One side of the pass stage at one IO: (c0, c1, c2, c3) of IXY/I_U against xi = ixy_ideal/I_U."""
+    xi = _finite_array(x_ideal, "pass stage ideal IXY").ravel() / I_UNIT
+    y = _finite_array(ixy, "pass stage IXY").ravel() / I_UNIT
+    if xi.size != y.size or xi.size < 5:
+        raise ModelError(f"pass stage: {xi.size} and {y.size} points, at least 5 needed")
+    if np.ptp(xi) <= 0:
+        raise ModelError("pass stage: the ideal IXY does not move")
+    c = np.polyfit(xi, y, 3)[::-1]
+    if c[1] <= 0:
+        raise ModelError(f"pass stage: IXY falls as the ideal IXY rises (a_sc = {c[1]:.4g})")
+    return tuple(float(x) for x in c)
+
+
+@dataclass(frozen=True)
+class PassTable:
+    """The pass stage's coefficients for both sides at the IO of each bench code (IO rising)."""
+    io: tuple[float, float, float]
+    x: tuple[tuple[float, ...], ...]
+    y: tuple[tuple[float, ...], ...]
+
+    def coef(self, side: str, io) -> np.ndarray:
+        """c_k(IO) by the quadratic through the three bench points: shape io.shape + (4,)."""
+        table = {"x": self.x, "y": self.y}.get(side)
+        if table is None:
+            raise ModelError(f"side must be 'x' or 'y', got {side!r}")
+        io = np.asarray(io, dtype=float)
+        c = np.array(table)
+        out = np.zeros(io.shape + (c.shape[1],))
+        for j in range(3):
+            lj = np.ones_like(io)
+            for m in range(3):
+                if m != j:
+                    lj = lj * (io - self.io[m]) / (self.io[j] - self.io[m])
+            out += lj[..., None] * c[j]
+        return out
+
+
+def pass_table(io, x_rows, y_rows) -> PassTable:
+    io = tuple(_pos(i, "pass stage IO") for i in io)
+    if len(io) != 3 or len(x_rows) != 3 or len(y_rows) != 3:
+        raise ModelError("pass stage: three codes needed for each side")
+    if not io[0] < io[1] < io[2]:
+        raise ModelError(f"pass stage: IO does not rise over the codes: {io}")
+    return PassTable(io=io, x=tuple(tuple(r) for r in x_rows), y=tuple(tuple(r) for r in y_rows))
+
+
+@dataclass(frozen=True)
+class NullDac:
+    """far_null as seen by each side: the floating current at code 0 and each bit's weight (A),
+    positive into X and out of Y."""
+    base: tuple[float, float]
+    weights: tuple[tuple[float, float], ...]
+
+    def current(self, n) -> tuple[np.ndarray, np.ndarray]:
+        """(I_null,X, I_null,Y) at null code n (an integer or an array of them)."""
+        n = np.asarray(n)
+        if np.any((n < 0) | (n > CODE_MAX)):
+            raise ModelError(f"null code out of 0..{CODE_MAX}")
+        ix = np.full(n.shape, self.base[0])
+        iy = np.full(n.shape, self.base[1])
+        for k in range(BITS):
+            on = (n >> k) & 1
+            ix = ix + on * self.weights[k][0]
+            iy = iy + on * self.weights[k][1]
+        return ix, iy
+
+    @property
+    def u(self) -> float:
+        """Mean step of the mean of both sides: (I(0) - I(63))/63."""
+        a, b = self.current(np.array([0, CODE_MAX]))
+        return float(((a[0] + b[0]) - (a[1] + b[1])) / 2 / CODE_MAX)
+
+
+def fit_null(rows: Mapping[int, tuple[float, float]]) -> NullDac:
+    """The null's parameters from its bench's rows: -1 = code 0, k = bit k alone (k = 0..5);
+    each row (I_null,X, I_null,Y). Weights are differences from code 0 and must be negative."""
+    need = [-1] + list(range(BITS))
+    missing = [k for k in need if k not in rows]
+    if missing:
+        raise ModelError(f"null: rows {missing} missing")
+    cur = {}
+    for k in need:
+        r = rows[k]
+        if len(r) != 2 or not all(math.isfinite(float(x)) for x in r):
+            raise ModelError(f"null: row {k} is not two finite currents: {r!r}")
+        cur[k] = (float(r[0]), float(r[1]))
+    base = cur[-1]
+    w = tuple((cur[k][0] - base[0], cur[k][1] - base[1]) for k in range(BITS))
+    for k, (a, b) in enumerate(w):
+        if a >= 0 or b >= 0:
+            raise ModelError(f"null: bit {k} does not lower the current ({a:.3g}, {b:.3g} A)")
+    return NullDac(base=base, weights=w)
+
+
+@dataclass(frozen=True)
+class Blocks:
+    """Every block's parameters at one corner and draw."""
+    sq: SquarerPoly
+    dac: Dac
+    cp: PassTable
+    null: NullDac
+    th_plus: float
+    th_minus: float
+
+
+def io_table(dac: Dac, dh: int) -> tuple[np.ndarray, np.ndarray]:
+    """IO_A and IO_B at every code."""
+    t = np.array([dac.io(c, dh) for c in range(CODE_MAX + 1)])
+    return t[:, 0], t[:, 1]
+
+
+def pin_current(b: Blocks, side: str, v, codes, null_code, dh: int = 0) -> np.ndarray:
+    """I_s(v, code, N) = IXY_s(x) + I_null,s(N), x = ixy_ideal(IOUT_A(v), IOUT_B(v), IO_A, IO_B);
+    v and codes broadcast (A; into X for side 'x', out of Y for side 'y')."""
+    v = np.asarray(v, dtype=float)
+    codes = np.asarray(codes)
+    io_a, io_b = io_table(b.dac, dh)
+    ia, ib = io_a[codes], io_b[codes]
+    ra, rb = b.sq.roots(v)
+    x = (ia - ib) + 2.0 * (np.sqrt(ia) * ra - np.sqrt(ib) * rb)
+    io = (0.5 * (np.sqrt(ia) + np.sqrt(ib))) ** 2
+    c = b.cp.coef(side, io)
+    xi = x / I_UNIT
+    ixy = I_UNIT * (c[..., 0] + xi * (c[..., 1] + xi * (c[..., 2] + xi * c[..., 3])))
+    nx, ny = b.null.current(null_code)
+    return ixy + (nx if side == "x" else ny)
+
+
+@dataclass(frozen=True)
+class Trim:
+    """The trim of one draw and the resistor after it (X side, DH on)."""
+    null_code: int
+    c_plus: int
+    c_minus: int
+    code: int
+    sat: bool
+    r: float
+    offset: float
+    nonlin: float
+
+    @property
+    def err_pct(self) -> float:
+        return 100.0 * (self.r / R_TARGET - 1.0)
+
+    @property
+    def passed(self) -> bool:
+        """The mismatch row's criterion."""
+        return abs(self.err_pct) <= ERR_MAX_PCT and 100.0 * self.nonlin < NONLIN_MAX_PCT
+
+
+def emulate_trim(b: Blocks, i_ref: float = I_REF, v_trim: float = V_TRIM) -> Trim:
+    """The null at code 32, both searches and their mean (meas/search.py), then the line fit."""
+    ref = _pos(i_ref, "IREF")
+    codes = np.arange(CODE_MAX + 1)
+    d_null = pin_current(b, "y", 0.0, NULL_AT, codes)
+    if not d_null[0] > d_null[-1]:
+        raise ModelError("null: the current at INA does not fall from null code 0 to 63")
+    n = null_search(list(d_null), b.th_minus)
+    d_plus = pin_current(b, "y", v_trim, codes, n) - ref
+    d_minus = ref + pin_current(b, "y", -v_trim, codes, n)
+    s = search_diff(list(d_plus), list(d_minus), b.th_plus, b.th_minus, null_code=n)
+    v = np.linspace(-SPAN, SPAN, TRIM_POINTS)
+    i = pin_current(b, "x", v, s.code, n, dh=1)
+    try:
+        r, i0, nl = line_fit(v, i, span=SPAN)
+    except MeasureError as e:
+        raise ModelError(f"after trim: {e}") from e
+    return Trim(null_code=n, c_plus=s.c_plus, c_minus=s.c_minus, code=s.code, sat=s.sat, r=r,
+                offset=i0, nonlin=nl)
 
 
 # ---- noise ----

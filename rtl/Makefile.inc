@@ -1,9 +1,7 @@
 # ============================================================================
 # Makefile.inc               the search logic's builds and benches
 # ============================================================================
-# Included by the top Makefile, so paths run from the top. `make cosim` builds far_sar_cosim.so
-# for ngspice's d_cosim with ngspice's own vlnggen script, which runs Verilator and g++ (its
-# default flags, no -march=native) in build/rtl/cosim.
+# Included by the top Makefile, so paths run from the top.
 
 RTL_DIR     := rtl
 RTL_SRC     := $(RTL_DIR)/far_sar.sv $(RTL_DIR)/far_sar_cosim.sv
@@ -13,6 +11,9 @@ COSIM_SO    := $(RTL_BUILD)/far_sar_cosim.so
 .PHONY: cosim rtl-lint sar-bench sar-reset
 cosim: $(COSIM_SO)
 
+# ---- far_sar_cosim.so for ngspice's d_cosim ----------------------------------
+# Built in build/rtl/cosim by ngspice's own vlnggen script, which runs Verilator and g++ with
+# its default flags (no -march=native).
 # vlnggen names its output after the first argument ending in ".v", so the sources are linked
 # in as .v names and read as SystemVerilog (-sv). Its exit status is 0 even when Verilator or g++
 # fails, so the .so itself is checked. --x-initial-edge makes EN held low from time 0 a falling
@@ -27,6 +28,7 @@ $(COSIM_SO): $(RTL_SRC) $(RTL_DIR)/Makefile.inc
 	test -f $(RTL_BUILD)/cosim/far_sar_cosim.so || { cat $(RTL_BUILD)/cosim/vlnggen.log; exit 1; }
 	mv $(RTL_BUILD)/cosim/far_sar_cosim.so $@
 
+# ---- lint --------------------------------------------------------------------
 rtl-lint:
 	verilator --lint-only -Wall --top-module far_sar_cosim $(RTL_SRC)
 

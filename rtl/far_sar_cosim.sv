@@ -1,12 +1,10 @@
 // ============================================================================
 // far_sar_cosim.sv           far_sar with one vector each way
 // ============================================================================
+
 // The Verilated model reorders scalar ports, so d_cosim gets one input and one output vector.
 // d_cosim maps a vector's first listed bit to its MSB: the SPICE instance lists the inputs as
-// [cmp en clk] and the outputs as
-// [n5 n4 n3 n2 n1 n0 nulling cmp_en ph trim sat done c5 c4 c3 c2 c1 c0]
-// (n = null_code, c = code).
-
+// [cmp en clk] and the outputs as [n5..n0 nulling cmp_en ph trim sat done c5..c0].
 module far_sar_cosim (
   input  logic [2:0]  din,   // [2] cmp, [1] en, [0] clk
   output logic [17:0] dout   // [17:12] null_code, [11] nulling, [10] cmp_en, [9] ph,

@@ -1,3 +1,6 @@
+# ============================================================================
+# test_core_ac.py            tests of the core_ac post script
+# ============================================================================
 """Tests of meas/core_ac.py: band deviation, 1 dB point and phase margin on known admittances."""
 import math
 

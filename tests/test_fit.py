@@ -1,3 +1,6 @@
+# ============================================================================
+# test_fit.py                tests of the line fits
+# ============================================================================
 """Tests of meas/fit.py: known answers, the source-impedance trap, and bad input."""
 import numpy as np
 import pytest

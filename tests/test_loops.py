@@ -1,3 +1,6 @@
+# ============================================================================
+# test_loops.py              tests of the loop-gain post script
+# ============================================================================
 """Tests of meas/loops.py: the double-injection algebra, margins of known loops, worst picks, bad input."""
 import math
 

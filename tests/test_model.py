@@ -1,3 +1,6 @@
+# ============================================================================
+# test_model.py              the model's equations, fits and trim
+# ============================================================================
 """Tests of model/far_model.py and the model bench's parsing (benches/model/run.py): the equations on
 known numbers, the parameter fits on synthetic data, and garbled or missing input."""
 import importlib.util
@@ -242,3 +245,119 @@ def test_bench_without_environment_fails():
     p = subprocess.run([sys.executable, str(ROOT / "benches/model/run.py")], env=envv, cwd=ROOT,
                        capture_output=True, text=True)
     assert p.returncode != 0 and "SIGNOFF_DIR" in p.stderr
+
+
+# ---- the errors under mismatch ----
+
+U_NULL = 12.5e-9            # A, the null's nominal unit
+
+
+def ideal_null(bad_bit=None):
+    """far_null as drawn: +(31.5 - N) u on both sides; bad_bit steps up instead of down."""
+    rows = {-1: (31.5 * U_NULL,) * 2}
+    for k in range(6):
+        w = -(2 ** k) * U_NULL
+        rows[k] = ((31.5 * U_NULL - w if k == bad_bit else 31.5 * U_NULL + w),) * 2
+    return fm.fit_null(rows)
+
+
+def ideal_blocks(offset=0.0, th=0.0, gain_y=1.0):
+    """Square law, nominal DAC, a pass stage of unit gain with an offset on both sides, the null."""
+    v, ia, ib = square_law()
+    sq = fm.fit_squarer_poly(v, ia, ib)
+    dac = nominal_dac()
+    ios = [dac.io_mean(c, dh=0) for c in fm.SC_CODES]
+    c0 = offset / fm.I_UNIT
+    x = [(c0, 1.0, 0.0, 0.0)] * 3
+    y = [(c0, gain_y, 0.0, 0.0)] * 3
+    return fm.Blocks(sq=sq, dac=dac, cp=fm.pass_table(ios, x, y), null=ideal_null(), th_plus=th,
+                     th_minus=th)
+
+
+def test_squarer_poly_slope_offset_and_roots():
+    v, ia, ib = square_law()
+    sq = fm.fit_squarer_poly(v, ia, ib)
+    assert sq.g_s == pytest.approx(math.sqrt(BETA / 2), rel=1e-9)
+    assert sq.v_os == pytest.approx(0, abs=1e-9)
+    ra, rb = sq.roots(v)
+    assert np.allclose(ra ** 2, ia, rtol=1e-6) and np.allclose(rb ** 2, ib, rtol=1e-6)
+    # the pair balanced at v = +2 mV: V_os = +2 mV, not -2
+    _, ia2, ib2 = square_law()
+    sq2 = fm.fit_squarer_poly(v + 0.002, ia2, ib2)
+    assert sq2.v_os == pytest.approx(0.002, rel=1e-6)
+    with pytest.raises(fm.ModelError):
+        fm.fit_squarer_poly(v, ib, ia)
+    with pytest.raises(fm.ModelError):
+        fm.fit_squarer_poly(v[10:31], ia[10:31], ib[10:31])
+
+
+def test_pass_fit_and_interpolation():
+    x = np.linspace(-1.2e-6, 1.2e-6, 11)
+    xi = x / fm.I_UNIT
+    y = fm.I_UNIT * (0.02 + 0.95 * xi + 0.01 * xi ** 2 - 0.003 * xi ** 3)
+    assert fm.fit_pass(x, y) == pytest.approx((0.02, 0.95, 0.01, -0.003), abs=1e-9)
+    with pytest.raises(fm.ModelError):
+        fm.fit_pass(x, -y)
+    with pytest.raises(fm.ModelError):
+        fm.fit_pass(x[:4], y[:4])
+    # a coefficient quadratic in IO comes back exactly between the nodes
+    io = (0.7e-6, 1.1e-6, 1.5e-6)
+    f = lambda i: 0.9 + 0.1 * (i / 1e-6) + 0.05 * (i / 1e-6) ** 2  # noqa: E731
+    t = fm.pass_table(io, [(0, f(i), 0, 0) for i in io], [(0, 1, 0, 0)] * 3)
+    assert t.coef("x", 1.3e-6)[1] == pytest.approx(f(1.3e-6), rel=1e-12)
+    assert t.coef("y", 1.3e-6)[1] == pytest.approx(1.0)
+    with pytest.raises(fm.ModelError):
+        t.coef("z", 1e-6)
+    with pytest.raises(fm.ModelError):
+        fm.pass_table(io[::-1], t.x, t.y)
+
+
+def test_null_dac_fit():
+    null = ideal_null()
+    assert null.u == pytest.approx(U_NULL)
+    ix, iy = null.current(np.array([0, 31, 32, 63]))
+    assert ix == pytest.approx(np.array([31.5, 0.5, -0.5, -31.5]) * U_NULL)
+    assert iy == pytest.approx(ix)
+    with pytest.raises(fm.ModelError):
+        ideal_null(bad_bit=3)
+    with pytest.raises(fm.ModelError):
+        fm.fit_null({-1: (1e-9, 1e-9)})
+    with pytest.raises(fm.ModelError):
+        null.current(64)
+
+
+def test_trim_without_mismatch_lands_at_200k():
+    t = fm.emulate_trim(ideal_blocks())
+    # IO = 1 uA at code 25 with DH off; R after trim with DH on: 200 kOhm sqrt(63/63.5)
+    assert t.code == 25
+    assert t.r == pytest.approx(200e3 * math.sqrt(63 / 63.5), rel=1e-6)
+    assert t.nonlin < 1e-6 and not t.sat and t.passed
+
+
+def test_trim_offset_nulled_and_searches_split():
+    # 50 nA at both sides: the null takes 35 (50 nA - 3.5 u = 6.25 nA left); with the null off the
+    # searches would end either side of 25, and the mean stays there
+    b = ideal_blocks(offset=50e-9)
+    t = fm.emulate_trim(b)
+    assert t.null_code == 35
+    assert t.offset == pytest.approx(6.25e-9, rel=1e-6)
+    assert t.code in (24, 25, 26)
+    big = fm.Blocks(sq=b.sq, dac=b.dac, cp=b.cp, null=fm.NullDac(base=(0.0, 0.0),
+                    weights=tuple((-1e-15, -1e-15) for _ in range(6))), th_plus=0, th_minus=0)
+    t2 = fm.emulate_trim(big)
+    assert t2.c_plus < 25 < t2.c_minus and t2.code in (24, 25, 26)
+
+
+def test_trim_reads_y_and_judges_x():
+    # Y's gain 2% high: the trim reads Y at 200 kOhm, X is left 2% high, and fails at 5%
+    assert fm.emulate_trim(ideal_blocks(gain_y=1.02)).err_pct == pytest.approx(
+        100 * (math.sqrt(63 / 63.5) * 1.02 - 1), abs=0.5)
+    assert not fm.emulate_trim(ideal_blocks(gain_y=1.05)).passed
+
+
+def test_trim_criterion_both_limits():
+    base = dict(null_code=32, c_plus=25, c_minus=25, code=25, sat=False, offset=0.0)
+    assert fm.Trim(r=207.9e3, nonlin=0.019, **base).passed
+    assert not fm.Trim(r=208.2e3, nonlin=0.001, **base).passed
+    assert not fm.Trim(r=191.8e3, nonlin=0.001, **base).passed
+    assert not fm.Trim(r=200e3, nonlin=0.0201, **base).passed

@@ -1,3 +1,6 @@
+# ============================================================================
+# test_noise.py              noise post script: shares and bad input
+# ============================================================================
 """Tests of meas/noise.py: known shares, order, units check, and bad input."""
 import numpy as np
 import pytest

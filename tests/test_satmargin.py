@@ -1,3 +1,6 @@
+# ============================================================================
+# test_satmargin.py          tests of the saturation margins
+# ============================================================================
 """Tests of meas/satmargin.py on a small table in ngspice's `show` layout."""
 import pytest
 

@@ -26,7 +26,7 @@ def ramp(cross, slope=LSB, ioff=0.0):
     return lambda c: IREF + (c - cross) * slope + ioff
 
 
-# ---- known answers ----
+# ---- known answers -----------------------------------------------------------
 
 def test_ramp_truncates_to_crossing():
     r = search(ramp(25.3), ramp(25.3), IREF)
@@ -92,7 +92,7 @@ def test_edges_give_sat():
     assert (r.code, r.sat) == (1, False)
 
 
-# ---- bad input must raise ----
+# ---- bad input must raise ----------------------------------------------------
 
 @pytest.mark.parametrize("bad", [
     [IREF] * 63,                      # one code short
@@ -140,7 +140,7 @@ def test_load_table(tmp_path):
             load_table(p)
 
 
-# ---- SAT: any search at a rail ----
+# ---- SAT: any search at a rail -----------------------------------------------
 
 def test_sat_when_one_search_rails():
     # a comparator offset of 30 LSB clips search + at 0 while the mean lands inside the range
@@ -170,7 +170,7 @@ def test_sat_from_the_null():
         saturated(1, 62, 64)
 
 
-# ---- the null ----
+# ---- the null ----------------------------------------------------------------
 
 UNIT = 8e-9          # A, the null's step
 
@@ -232,7 +232,7 @@ def test_null_bad_threshold_raises():
             null_search(null_table(0.0), th)
 
 
-# ---- the RTL against the emulation (Icarus) ----
+# ---- the RTL against the emulation (Icarus) ----------------------------------
 
 TB = r"""
 `timescale 1ns/1ps
@@ -334,7 +334,7 @@ def test_rtl_matches_emulation(tmp_path):
         assert done_ns == 31500, case
 
 
-# ---- search_diff: the comparator's differential input, both searches reading YO ----
+# ---- search_diff: the comparator's differential input, both searches reading YO ---
 
 
 def _diff_tables(x, iref=1e-6, lsb=15.9e-9, off=0.0):

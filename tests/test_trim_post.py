@@ -1,3 +1,6 @@
+# ============================================================================
+# test_trim_post.py          tests of the trim and core_dc posts
+# ============================================================================
 """Tests of the trim and core_dc post scripts' figures on synthetic bench output."""
 import numpy as np
 import pytest

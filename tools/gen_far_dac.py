@@ -1,10 +1,8 @@
 # ============================================================================
 # gen_far_dac.py             writes the far_dac cell
 # ============================================================================
-"""Writes cells/far_dac.spice, whose unit sources are separate instances (separate mismatch draws).
-Run from the project's root: python3 tools/gen_far_dac.py (make dac-cell). The cell is committed;
-edit this script and run it again rather than editing the cell.
-"""
+"""Writes cells/far_dac.spice from the project's root (make dac-cell). Every unit source is a
+separate instance, so each draws its own mismatch; the committed cell must equal this output."""
 
 CELL = "cells/far_dac.spice"
 BITS = [0, 1, 2, 3, 4, 5, "H"]
@@ -87,12 +85,12 @@ for o in "AB":
         add(f"XSO{o}{k} IO_{o} GO{k} N{o}{k} VDD {PFET} {SWITCH}")
         add(f"XSD{o}{k} VSS  GD{k} N{o}{k} VDD {PFET} {SWITCH}")
 
-add(rule("wire loads"))
-add("""Cw_vgf VGF  VDD 20f $ wire load estimate, remove when drawn (gate rail across the array)
-Cw_vcf VCF  VDD 10f $ wire load estimate, remove when drawn
-Cw_ib  IB   VSS 5f  $ wire load estimate, remove when drawn
-Cw_ioa IO_A VSS 10f $ wire load estimate, remove when drawn
-Cw_iob IO_B VSS 10f $ wire load estimate, remove when drawn
+add(rule("wire load estimates, until drawn"))
+add("""Cw_vgf VGF  VDD 20f  $ gate rail across the array
+Cw_vcf VCF  VDD 10f
+Cw_ib  IB   VSS 5f
+Cw_ioa IO_A VSS 10f
+Cw_iob IO_B VSS 10f
 .ends far_dac""")
 
 with open(CELL, "w") as cell:

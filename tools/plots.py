@@ -1,11 +1,9 @@
-"""Writes the datasheet's plots (doc/img/*.png) from a sign-off run's folders.
-
-    python3 tools/plots.py [RUN]     RUN: the run's spec folder (default build/signoff/far/spec)
-
-Reads core_dc's sweeps (diff.txt), core_ac's admittance (y_*.txt) and trim's staircase (stair.txt) at
-each corner the run holds; needs matplotlib (make plots installs it). The PNGs are committed with this
-script; a missing file fails.
-"""
+# ============================================================================
+# plots.py                   the datasheet's plots from a sign-off run
+# ============================================================================
+"""The datasheet's plots (doc/img/*.png) from core_dc's sweeps (diff.txt), core_ac's admittance
+(y_*.txt), trim's staircase (stair.txt) and mc_trim's samples (command.log) of a sign-off run's
+spec folder, by default build/signoff/far/spec. A missing file fails; make plots installs matplotlib."""
 import sys
 from pathlib import Path
 
@@ -77,12 +75,40 @@ def trimmed(run):
     fig.savefig(OUT / "trimmed.png")
 
 
+def sample_figure(path, name):
+    """The one line "NAME = number" of a sample's command log."""
+    hits = [ln.split("=", 1)[1] for ln in path.read_text().splitlines()
+            if ln.split("=", 1)[0].strip() == name]
+    if len(hits) != 1:
+        raise SystemExit(f"{path}: {name} found {len(hits)} times")
+    return float(hits[0])
+
+
+def mismatch_histogram(run):
+    logs = sorted((run / "mc_trim").glob("ss_1v62_70C_sample_*/command.log"))
+    if len(logs) < 2:
+        raise SystemExit(f"{run / 'mc_trim'}: no samples")
+    r = np.array([sample_figure(p, "r_kohm") for p in logs])
+    fig, ax = plt.subplots(figsize=(5.5, 3.0), dpi=90)
+    ax.hist(r, bins=np.arange(188, 214, 1.0), color="tab:blue", edgecolor="k", lw=0.5)
+    for edge in (192, 208):
+        ax.axvline(edge, color="k", lw=0.8, ls=":")
+    ax.set_xlabel("R after trim (kOhm)")
+    ax.set_ylabel("samples")
+    ax.set_title(f"R after trim, {len(r)} mismatch samples at ss_1v62_70C (mc_trim, extracted core)",
+                 fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(OUT / "mismatch_r.png")
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/far/spec")
     OUT.mkdir(parents=True, exist_ok=True)
     linearity(run)
     admittance(run)
     trimmed(run)
+    mismatch_histogram(run)
     return 0
 
 

@@ -1,12 +1,13 @@
 #!/bin/sh
-# Longer sweeps outside CI; each appends what it printed, failures too, to runs/<name>.txt.
-#   sh tools/sweep.sh crossings : each block's shortest bench at the crossings the specification's
-#                                 ranges allow (tools/crossings.toml): slow and cold at the high supply,
-#                                 fast and hot at the low supply, and the passives against the transistors
+# ============================================================================
+# sweep.sh                   longer sweeps outside CI, into runs/
+# ============================================================================
+# Each sweep appends what it printed, failures too, to runs/<name>.txt.
 set -u
 what=${1:-}
 mkdir -p runs
 case "$what" in
+# ---- crossings: each block's shortest bench at tools/crossings.toml's corners ---
 crossings)
     out=runs/crossings.txt
     corners=ss_1v98_0C,ff_1v62_70C,ff_1v98_0C_rchigh,ss_1v62_70C_rclow

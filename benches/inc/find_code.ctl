@@ -1,9 +1,12 @@
 *ng_script
-* find_code: bisects the DAC code at which the core rig's two-point resistance over +-200 mV is nearest
-* 200 kOhm (R falls as the code rises), and leaves that code applied to Vp0..Vp5.
-* Leaves in the const plot: vs (supply), code, rk (two-point R at the code, kOhm), lo, hi, k, b0..b5.
-* every result is a vector of the const plot, made before the first analysis and written by index,
-* so that it stays visible from the plots the analyses make
+* ============================================================================
+* find_code.ctl              code nearest 200 kOhm in the core rig
+* ============================================================================
+* Leaves the code applied to Vp0..Vp5. Every result (vs, code, rk in kOhm, lo, hi, k, b0..b5) is a
+* const-plot vector, made before the first analysis and written by index, so that the plots the
+* analyses make still see it.
+
+* ---- results -----------------------------------------------------------------
 let vs = 0
 let lo = 0
 let hi = 63
@@ -20,7 +23,9 @@ let b5 = 0
 let k = 0
 op
 let vs[0] = v(vdd)
-* bisection on the code: R falls as the code rises; find the last code with R >= 200 kOhm
+
+* ---- bisection: the last code with R >= 200 kOhm, R falling with the code ----
+* two-point R over +-200 mV
 repeat 8
   if hi - lo > 1
     let code[0] = floor((lo + hi)/2)
@@ -45,7 +50,8 @@ repeat 8
     end
   end
 end
-* the code of the two around 200 kOhm whose two-point R is nearer
+
+* ---- of the two codes around 200 kOhm, the nearer ----------------------------
 let k[0] = 0
 repeat 2
   let code[0] = lo + k*(hi - lo)
@@ -68,6 +74,8 @@ repeat 2
   end
   let k[0] = k + 1
 end
+
+* ---- apply it ----------------------------------------------------------------
 let code[0] = hi
 let rk[0] = rk2
 if abs(rk1 - 200) < abs(rk2 - 200)

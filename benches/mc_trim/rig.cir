@@ -24,7 +24,7 @@ Xbias ibias ibd ibc ibm ibu vdd 0 far_bias
 Xdac  d0 d1 d2 d3 d4 d5 dh ibd ioa iob vdd 0 far_dac
 Xcore xg yg xo yo ioa iob ibc vdd 0 far_core
 Xnul  u0 u1 u2 u3 u4 u5 xo yo ibu vdd 0 far_null
-Xsw   x y xg yg xo yo vhi vlo ina inb iref trim trimb ph phb nul nulb vdd 0 far_trimsw
+Xsw   x y xg yg xo yo vhi vlo ina inb iref trim trimb ph phb nul nulb trimb trim 0 vdd vdd 0 far_trimsw
 * ammeters into the comparator, positive into it
 Vma   ina   ca 0
 Vmb   inb   cb 0

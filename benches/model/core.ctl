@@ -1,3 +1,6 @@
+* ============================================================================
+* core.ctl                   model: the transistors' R at two codes
+* ============================================================================
 * the transistors' R: the core rig (benches/inc/core_rig.cir: far_core + far_dac + far_bias, DH on),
 * the code for 200 kOhm by bisection (benches/inc/find_code.ctl), then the +-200 mV sweep at that code
 * and at the mid code 32; the fits at the pins are made by the driver (meas/fit.py).

@@ -1,3 +1,6 @@
+* ============================================================================
+* dac.cir                    DAC block into copies of T_O
+* ============================================================================
 * DAC block bench (model): far_bias + far_dac as in the core rig (IBIAS 1.0 uA through 10 kOhm), each
 * output into a copy of its next stage, the T_O diode of far_sqrt (nfet_01v8_lvt W=1 L=5), through
 * ammeters Vsa, Vsb (positive = into the diode). Code bits from DC sources behind 2 kOhm into kit buffers.

@@ -1,3 +1,6 @@
+* ============================================================================
+* dac.ctl                    DAC rows: code 0, each bit, half step
+* ============================================================================
 * the DAC's weights: code 0 (DH off), code 0 with DH, then each bit alone (DH off); one .op each.
 * Rows "dac N = IO_A IO_B" with N = -1 for code 0, 6 for DH alone, k for bit k alone.
 let vs = @VDD@

@@ -1,24 +1,9 @@
-"""model: the resistor's model against its transistors, at one corner (command bench).
-
-Run by the sign-off tool once per corner, in $SIGNOFF_DIR, with the corner's models in $SIGNOFF_HEADER
-and far_core (with its sub-blocks) in $SIGNOFF_NETLIST; far_bias and far_dac come from cells/ where the
-netlist does not hold them, the kit's sky130_fd_sc_hd buffers from $PDK_ROOT.
-
-Three ngspice runs:
-  1. squarer.sp: far_squarer alone, its drains into copies of far_sqrt's input; sqrt(IOUT_A) - sqrt(IOUT_B)
-     over v = +-200 mV gives the squarer's slope g_s, so beta_s = 2 g_s^2 (model/far_model.py);
-  2. dac.sp: far_bias + far_dac into copies of the T_O diodes; code 0, each bit alone and the half step
-     give the model's IO(code) for both outputs;
-  3. core.sp: the core rig (far_core + far_dac + far_bias, DH on); the code for 200 kOhm by bisection on
-     the transistors, then the +-200 mV sweep through 1 kOhm at that code and at code 32, fitted at the
-     pins (meas/fit.py).
-Prints r_err_pct (at the bisected code), r_model_kohm, r_tr_kohm, code, beta_s_uA_V2, io_code_ua,
-r_err_mid_pct, r_model_mid_kohm, r_tr_mid_kohm (code 32), model_code (the code the model alone picks),
-model_step_min_na (the model's smallest IO step over the 63 codes: a DAC weight slip moves it),
-model_r31_32_pct (the model's R step from code 31 to 32), vb_mv, quant_pct, trim_sum_pct, trim_rss_pct,
-sq_noise_pa (the squarer's thermal noise at the terminals) and r_noise_pa (200 kOhm's own); exits
-non-zero when a run or a figure fails.
-"""
+# ============================================================================
+# run.py                     model: the model against the transistors
+# ============================================================================
+"""Three blocks on their own benches and the core rig, at one corner: the squarer's slope, the DAC's
+weights and the pass stage's gain a_sc give R(code), which is held to the transistors' R at the same
+code (the rig's bisected code and code 32), both fitted at the pins over +-200 mV."""
 from __future__ import annotations
 
 import math

@@ -1,3 +1,6 @@
+* ============================================================================
+* sqrtcp.cir                 far_core without its squarer, fed currents
+* ============================================================================
 * square-root cells and current pass block bench (model): far_core_sc is far_core with its squarer taken
 * out (the driver cuts the far_squarer instance from far_core's own netlist and brings its drain nets out
 * as the last two ports), so the two far_sqrt, far_cpass and the core's bias lines are as drawn. Sinks

@@ -1,3 +1,6 @@
+* ============================================================================
+* squarer.cir                far_squarer alone into its next stage
+* ============================================================================
 * squarer block bench (model): far_squarer alone with its tail bias, gates at 0.9 V +- v/2 through 1 kOhm,
 * each drain into a copy of its next stage's input (far_sqrt: PMOS W/L 2/1 whose gate is driven by an
 * LVT follower from the drain, so the drain sits where it sits in the core). The tail's bias gate NB is a

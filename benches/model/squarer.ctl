@@ -1,3 +1,6 @@
+* ============================================================================
+* squarer.ctl                squarer sweep over +-200 mV
+* ============================================================================
 * the sweep the model's squarer parameters are fitted on: v over +-200 mV in 10 mV steps, as the core's fit
 op
 echo "sq_vs = $&v(xsq.s)"

@@ -2,8 +2,6 @@
 # ============================================================================
 # run.sh                     sar_bench: far_sar's self-checking Verilator bench
 # ============================================================================
-# Flops start random (+verilator+rand+reset+2), one run a seed. Prints the sums over the seeds
-# "cases = N" and "failures = N"; a tool that fails or a figure not printed exits non-zero.
 set -eu
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 OUT="${SIGNOFF_DIR:-$ROOT/build/sar_bench}/sar_bench"
@@ -19,7 +17,7 @@ verilator --binary --timing -j 1 -Wall -Wno-UNUSEDSIGNAL -Wno-DECLFILENAME -Wno-
     "$ROOT/benches/sar_bench/tb_far_sar.sv" "$ROOT/rtl/far_sar.sv" >build.log 2>&1 \
     || { cat build.log; exit 1; }
 
-# ---- one run a seed ----------------------------------------------------------
+# ---- one run a seed, flops random at start; sums over the seeds --------------
 cases=0
 failures=0
 for s in $SEEDS; do

@@ -1,12 +1,6 @@
 // ============================================================================
 // tb_far_sar.sv              far_sar against a model of the analog
 // ============================================================================
-// Currents in integer units of about 1 nA, positive into INA. The resistor's current moves 16 a
-// code and equals IREF = 16*target + 8 half a code above the target. The core's offset at v = 0
-// (core_off, at CODE = 32) and the comparator's (cmp_off) enter INA in all three searches, with the
-// null's (63 - 2*null_code) * 4; the searches also see the offset's change from the null's
-// operating point (drift), and search - reads the resistor's current even_term higher.
-// The comparator decides at CLK fall while CMP_EN is high and holds between strobes.
 
 `timescale 1ns/1ps
 
@@ -18,7 +12,7 @@ module tb_far_sar;
   localparam realtime    TCLK       = 1000.0;      // 1 MHz
   localparam int         DONE_EDGES = 32;          // rising edges from EN to DONE
 
-  // ---- clock and ports ----------------------------------------------------
+  // ---- clock and ports ------------------------------------------------------
   logic clk, en, cmp, clk_run;
   int   rises, falls;            // clock edges so far
   int   rise_code, rise_null;    // rising edge of the last change
@@ -52,7 +46,12 @@ module tb_far_sar;
   int failures = 0;
   int cases    = 0;
 
-  // ---- analog model -------------------------------------------------------
+  // ---- analog model ---------------------------------------------------------
+  // Currents in integer units of about 1 nA, positive into INA. The resistor's current moves 16 a
+  // code and equals IREF = 16*target + 8 half a code above the target. The core's offset at v = 0
+  // (core_off, at CODE = 32) and the comparator's (cmp_off) enter INA in all three searches, with
+  // the null's (63 - 2*null_code) * 4; the searches also see the offset's change from the null's
+  // operating point (drift), and search - reads the resistor's current even_term higher.
   int target = 0, core_off = 0, drift = 0, cmp_off = 0, even_term = 0;
 
   function automatic int i_null(input logic [5:0] n);
@@ -73,7 +72,7 @@ module tb_far_sar;
     return i_ref() - (LSB * int'(c) + even_term) + drift + offset;
   endfunction
 
-  // ---- expected results, closed form --------------------------------------
+  // ---- expected results, closed form ----------------------------------------
   function automatic int floor_div(input int a, input int b);
     return (a >= 0) ? a / b : -((-a + b - 1) / b);
   endfunction
@@ -106,7 +105,7 @@ module tb_far_sar;
     return floor_div(i_ref() - even_term + s - 1, LSB);
   endfunction
 
-  // ---- expected results, by the search's definition -----------------------
+  // ---- expected results, by the search's definition -------------------------
   function automatic int one_search(input int which, input int n);
     logic [5:0] c = 6'd0;
     for (int b = 5; b >= 0; b--) begin
@@ -124,7 +123,7 @@ module tb_far_sar;
     return int'(c);
   endfunction
 
-  // ---- checks -------------------------------------------------------------
+  // ---- checks ---------------------------------------------------------------
   task automatic fail(input string what);
     failures++;
     $display("FAIL t=%0t target=%0d core=%0d drift=%0d cmp=%0d even=%0d: %s", $time, target,
@@ -139,14 +138,15 @@ module tb_far_sar;
                      "reset state expected"));
   endtask
 
-  // ---- monitor: flop outputs move only at a rising edge or on EN low -------
+  // ---- monitor: flop outputs move only at a rising edge or on EN low --------
   always @(code or null_code or ph or cmp_en or done or sat)
     if (checking && en && clk !== 1'b1)
       fail($sformatf("outputs moved with CLK low (code=%0d null=%0d)", code, null_code));
   always @(code)      rise_code = rises;
   always @(null_code) rise_null = rises;
 
-  // ---- comparator model and strobe checks ---------------------------------
+  // ---- comparator model and strobe checks -----------------------------------
+  // decides at CLK fall while CMP_EN is high, holds between strobes
   int         nstrobe [3];        // null, search +, search -
   logic [5:0] exp_value [3];      // decided bits
   int         exp_bit [3];        // bit under trial
@@ -323,7 +323,7 @@ module tb_far_sar;
     #(ns - 1);
   endtask
 
-  // ---- the run ------------------------------------------------------------
+  // ---- the run --------------------------------------------------------------
   initial begin
     // core_off, drift, cmp_off, even_term
     static int offs [12][4] = '{

@@ -2,17 +2,19 @@
 # ============================================================================
 # run.sh                     sar_reset: far_sar's reset test under Icarus
 # ============================================================================
-# Prints "checks = N" and "unknown_outputs = N" (output bits x or z after EN low and after its
-# release); a tool that fails or a figure not printed exits non-zero.
 set -eu
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 OUT="${SIGNOFF_DIR:-$ROOT/build/sar_reset}/sar_reset"
+
+# ---- build -------------------------------------------------------------------
 rm -rf "$OUT"
 mkdir -p "$OUT"
 cd "$OUT"
 iverilog -g2012 -Wall -o tb_far_sar_reset.vvp \
     "$ROOT/benches/sar_reset/tb_far_sar_reset.sv" "$ROOT/rtl/far_sar.sv" >build.log 2>&1 \
     || { cat build.log; exit 1; }
+
+# ---- run; every figure must be printed ---------------------------------------
 vvp -n tb_far_sar_reset.vvp >run.log 2>&1 || { cat run.log; exit 1; }
 grep -E '^(UNKNOWN|NOTE)' run.log | head -20 || true
 n=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' run.log)

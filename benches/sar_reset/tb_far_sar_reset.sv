@@ -1,9 +1,6 @@
 // ============================================================================
 // tb_far_sar_reset.sv        far_sar outputs known after every reset
 // ============================================================================
-// Icarus starts every flop at x. EN is driven low from time 0 with the clock still (x to 0 is a
-// falling edge). CMP stays x until the first strobe, as an unset comparator latch would, so a
-// decision read before its strobe shows up as x.
 
 `timescale 1ns/1ps
 
@@ -24,7 +21,7 @@ module tb_far_sar_reset;
     if (clk_run) clk = ~clk;
   end
 
-  // ---- comparator model: target code 37, core offset 45 units --------------
+  // ---- comparator model: target code 37, core offset 45 units ---------------
   // set only at a strobe (CLK falling while CMP_EN high)
   always @(negedge clk)
     if (cmp_en === 1'b1)
@@ -32,7 +29,7 @@ module tb_far_sar_reset;
            : ph      ? (37 * 16 + 8 > code * 16)
            :           (code * 16 > 37 * 16 + 8);
 
-  // ---- checks -------------------------------------------------------------
+  // ---- checks ---------------------------------------------------------------
   task automatic check(input string when);
     logic [NOUT-1:0] outputs;
     outputs = {null_code, nulling, cmp_en, ph, trim, sat, done, code};
@@ -52,7 +49,10 @@ module tb_far_sar_reset;
     end
   endtask
 
-  // ---- the run ------------------------------------------------------------
+  // ---- the run --------------------------------------------------------------
+  // Icarus starts every flop at x. EN is driven low from time 0 with the clock still (x to 0 is a
+  // falling edge). CMP stays x until the first strobe, as an unset comparator latch would, so a
+  // decision read before its strobe shows up as x.
   initial begin
     clk     = 1'b0;
     clk_run = 1'b0;

@@ -1,25 +1,22 @@
-loop_probe: the double-injection probe of benches/loops.sp on a two-pole loop of kit devices
-* The loop: a five-transistor OTA (nfet_01v8 pair, pfet_01v8 mirror, 2 uA tail) as a unity-gain buffer
-* through an NMOS source follower: o (the OTA's output, 200 fF kit MIM: the dominant pole) -> follower MF
-* -> s (200 fF MIM: the second pole, gm(MF)/C near the loop's unity-gain frequency, so the phase margin
-* sits near 50 deg where an error shows) -> the OTA's inverting gate -> o.
-* The same loop is broken in two places by the probe of benches/loops.sp (0 V from the f side to the r
-* side, 1 A into the f side): "gate", between o and MF's gate (a high-impedance driver into a gate), and
-* "out", between MF's source and the 200 fF plus the OTA's gate (a low-impedance driver into a heavy load,
-* where the voltage ratio alone is far off). The reference "ref" is a second copy opened the classical
-* way: a 1 GH inductor closes its break at DC, 1 GF couples the test voltage into MF's gate, and o2 carries
-* a replica of what MF's gate loads it with (a follower with its own 200 fF and a dummy of the OTA's gate);
-* T_ref = -V(o2)/V(og2). The post script (python3 -m meas.loops --loops gate,out --biases 0 --ref ref)
-* fails unless both probes' phase margins lie within 1 deg of the reference's.
-* Run: a bench of a dev configuration (deck = "tests/cases/loop_probe.sp"), e.g. at tt_1v80_27C.
+* loop_probe: the loop probe of benches/loops.sp on a known loop
+* ============================================================================
+* loop_probe.sp              probe against a classically opened loop
+* ============================================================================
 
+* ---- supply, input and bias --------------------------------------------------
 Vdd vdd 0 {vdd}
 Vin inp 0 0.8
 Ib  vdd nb dc 2u
 * bias diode and mirrors: nfet_01v8 W=2 L=1 at 2 uA; the tails copy it 1:1, the follower sinks 1:2
 XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- the loop, with both probes: o is f_gate, MF's gate r_gate; MF's source f_out, the 200 fF r_out
+* ---- the loop, broken by two probes ------------------------------------------
+* A five-transistor OTA as a unity-gain buffer through an NMOS source follower: o (200 fF MIM, the
+* dominant pole) -> MF -> s (200 fF MIM, the second pole near the unity-gain frequency, so the phase
+* margin sits near 50 deg, where an error shows) -> the OTA's inverting gate -> o.
+* "gate" probe between o (f_gate) and MF's gate (r_gate): a high-impedance driver into a gate.
+* "out" probe between MF's source (f_out) and the 200 fF plus the OTA's gate (r_out): a
+* low-impedance driver into a heavy load, where the voltage ratio alone is far off.
 XT  c nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1 d1 inp c 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM2 f_gate r_out c 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -34,7 +31,9 @@ Ipgate 0 f_gate dc 0 ac 0
 Vpout f_out r_out dc 0 ac 0
 Ipout 0 f_out dc 0 ac 0
 
-* ---- the reference copy, opened at MF's gate, on its own bias diode
+* ---- reference: a second copy opened the classical way at MF's gate ----------
+* on its own bias diode; a 1 GH inductor closes the break at DC, 1 GF couples the test voltage in,
+* T_ref = -V(o2)/V(og2)
 Ib2  vdd nb2 dc 2u
 XNB2 nb2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT2  c2 nb2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,6 +58,8 @@ XT3  c3 nb2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1
+* Post script: python3 -m meas.loops --loops gate,out --biases 0 --ref ref, which fails unless both
+* probes' phase margins lie within 1 deg of the reference's. Run as a bench of a dev configuration.
 op
 let dv = 1000*abs(v(f_gate) - v(o2))
 echo "ref_dvo_mv = $&dv"

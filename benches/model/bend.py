@@ -1,0 +1,196 @@
+# ============================================================================
+# bend.py                    model_bend: the bend's sources under mismatch
+# ============================================================================
+"""The even-order term of far_core's line at the corner's trimmed code, moved by each core device's
+threshold in turn; each sensitivity times the kit's sigma for that device's area gives its term, and
+the terms add as independent sources. The code and the line come from the netlist signed off; the
+sensitivities from the schematic cells at that code, whose devices are found by name."""
+from __future__ import annotations
+
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(HERE))
+
+import run as bench  # noqa: E402
+from meas.fit import MeasureError, read_columns  # noqa: E402
+from meas.ngrun import BenchError, env, prepare  # noqa: E402
+from model import far_model as fm  # noqa: E402
+
+CORE_CELLS = ["far_squarer", "far_fgavg", "far_sqrt", "far_cpass", "far_core"]
+RIG_CELLS = ["far_dac", "far_bias"]
+KIT_CELLS = ["sky130_fd_sc_hd__buf_1"]
+STEP_V = 0.005                 # threshold step of each device
+SWEEP_POINTS = 5               # +-200 mV in 100 mV steps: a cubic fit
+
+# ---- sources: (name, cell, device-name pattern), first match wins ------------
+SOURCES = [
+    ("avg_mirror",    "far_fgavg",   r"xmp[dm]"),
+    ("avg_tail",      "far_fgavg",   r"xmc"),
+    ("avg_pair",      "far_fgavg",   r"xm[gm]"),
+    ("sqrt_t",        "far_fgavg",   r"xt\d"),
+    ("sqrt_to",       "far_sqrt",    r"xto"),
+    ("level_shift",   "far_sqrt",    r"xmp[io]"),
+    ("follower",      "far_sqrt",    r"xmf"),
+    ("cpass_mirror",  "far_cpass",   r"xmp[pyqx]\d"),
+    ("cpass_cascode", "far_cpass",   r"xmp[pyqx]c|xc[xypq]"),
+    ("cpass_copy",    "far_cpass",   r"x(n|p|q)"),
+    ("squarer_pair",  "far_squarer", r"xms"),
+    ("squarer_tail",  "far_squarer", r"xmt"),
+    ("core_bias",     "far_core",    r"x"),
+]
+
+
+def cell_texts(paths) -> dict[str, str]:
+    """Subcircuit bodies by lower-case name, continuation lines joined."""
+    out = {}
+    for p in paths:
+        text = re.sub(r"\n\+", " ", Path(p).read_text())
+        for m in re.finditer(r"^\s*\.subckt\s+(\S+).*?^\s*\.ends\b", text, flags=re.M | re.S | re.I):
+            out[m.group(1).lower()] = m.group(0)
+    return out
+
+
+def devices(cells: dict[str, str], top: str = "far_core", path: str = "xdut"):
+    """Every MOS under top: (path, cell, instance, model, w, l, mult), walking the hierarchy."""
+    out = []
+    for ln in cells[top].splitlines()[1:]:
+        f = ln.split()
+        if not f or not f[0].lower().startswith("x"):
+            continue
+        sub = [t for t in f[1:] if t.lower() in cells]
+        if sub:
+            out += devices(cells, sub[0].lower(), f"{path}.{f[0].lower()}")
+            continue
+        model = [t for t in f if t.startswith("sky130_fd_pr__") and "fet" in t]
+        if not model:
+            continue
+        par = dict(re.findall(r"(\w+)=([\d.eE+-]+)", ln))
+        try:
+            w, l = float(par["w"]), float(par["l"])
+        except KeyError:
+            raise BenchError(f"{top}: {f[0]} has no w or l") from None
+        mult = float(par.get("mult", par.get("m", 1)))
+        out.append((f"{path}.{f[0].lower()}", top, f[0].lower(), model[0], w, l, mult))
+    return out
+
+
+def source_of(cell: str, inst: str) -> str:
+    for name, c, pat in SOURCES:
+        if c == cell and re.match(pat, inst):
+            return name
+    raise BenchError(f"{cell} {inst}: no source group")
+
+
+def kit_sigma(header: str) -> dict[str, float]:
+    """The kit's threshold mismatch A_VT (V um) by device, from the files the header includes."""
+    out: dict[str, float] = {}
+    for inc in re.findall(r"^\s*\.include\s+(\S+)", Path(header).read_text(), flags=re.M):
+        p = Path(inc.strip("\"'"))
+        if not p.is_file():
+            continue
+        for m in re.finditer(r"sw_mm_vth0_(sky130_fd_pr__\w+)\s*=\s*([\d.eE+-]+)", p.read_text()):
+            out[m.group(1)] = float(m.group(2))
+    if not out:
+        raise BenchError(f"{header}: no threshold mismatch coefficients in its includes")
+    return out
+
+
+def even_term(v, i) -> float:
+    """The even-order term at the span's ends as a share of full scale: c2 v_max^2 / max|I|."""
+    v, i = np.asarray(v, dtype=float), np.asarray(i, dtype=float)
+    c = np.polyfit(v, i, 3)
+    return float(c[1] * np.max(np.abs(v)) ** 2 / np.max(np.abs(i)))
+
+
+def budget(terms: dict[str, list[float]]) -> list[tuple[str, float]]:
+    """Each source's one-sigma even-order term, root-sum-square over its devices, largest first."""
+    rows = [(k, math.sqrt(sum(t * t for t in v))) for k, v in terms.items()]
+    return sorted(rows, key=lambda r: -r[1])
+
+
+def write(run_dir: Path, name: str, title: str, includes: list[str], ctl: list[str]) -> Path:
+    deck = [f"* {title}"] + [f".include {p}" for p in includes]
+    deck += [".control", "set num_threads=1"] + ctl + [".endc", ".end", ""]
+    path = run_dir / name
+    path.write_text("\n".join(deck))
+    return path
+
+
+def main() -> int:
+    t0 = time.time()
+    corner = env("SIGNOFF_CORNER")
+    header = env("SIGNOFF_HEADER")
+    rig = str(ROOT / "benches/inc/core_rig.cir")
+    step = f"{0.4 / (SWEEP_POINTS - 1):g}"
+    sweep_lines = [f"dc vsw -0.2 0.2 {step}", "let vd = v(x) - v(y)", "let ix = i(vax)"]
+
+    # 1. the circuit as signed off: its trimmed code and its line
+    run_dir, _, includes = prepare(RIG_CELLS, KIT_CELLS, ROOT / "cells")
+    d = write(run_dir, "line.sp", f"model_bend {corner}: core rig", includes + [rig],
+              [f"source {ROOT / 'benches/inc/find_code.ctl'}", 'echo "bend_code = $&code"',
+               "destroy all"] + sweep_lines + ["wrdata line.txt vd ix"])
+    code = bench.figure(bench.ngspice(run_dir, d), "bend_code")
+    if code != int(code) or not 0 <= code <= fm.CODE_MAX:
+        raise MeasureError(f"bend_code: {code}")
+    code = int(code)
+
+    # 2. the schematic cells at that code, each device's threshold moved by STEP_V in turn
+    paths = [ROOT / "cells" / f"{c}.spice" for c in CORE_CELLS + RIG_CELLS]
+    devs = devices(cell_texts(paths))
+    sig = kit_sigma(header)
+    ctl = ["option klu noopiter", "let vs = 0", "let vb = 0", "op", "let vs[0] = v(vdd)", "destroy all"]
+    ctl += [f"let vb[0] = {code >> k & 1}*vs\nalter vp{k} dc = $&vb" for k in range(6)]
+    ctl += sweep_lines + ["wrdata base.txt vd ix", "destroy all"]
+    for k, (p, _, _, model, *_r) in enumerate(devs):
+        inst = f"@m.{p}.m{model}[delvto]"
+        ctl += [f"let dv0 = {inst}", f"let dv1 = dv0 + {STEP_V}", f"alter {inst} = dv1"]
+        ctl += sweep_lines + [f"wrdata s{k}.txt vd ix", f"alter {inst} = dv0", "destroy all"]
+    d = write(run_dir, "bend.sp", f"model_bend {corner}: core rig, schematic cells, code {code}",
+              [header] + [str(p) for p in paths] + ["kit_cells.spice", rig], ctl)
+    bench.ngspice(run_dir, d)
+
+    def sweep(name):
+        v, i = read_columns(run_dir / name, 2)
+        if len(v) != SWEEP_POINTS:
+            raise MeasureError(f"{name}: {len(v)} points, expected {SWEEP_POINTS}")
+        return v, i
+
+    e_line = even_term(*sweep("line.txt"))
+    e0 = even_term(*sweep("base.txt"))
+    terms: dict[str, list[float]] = {name: [] for name, _, _ in SOURCES}
+    for k, (p, cell, inst, model, w, l, mult) in enumerate(devs):
+        a_vt = sig.get(model)
+        if a_vt is None:
+            raise BenchError(f"{p}: no mismatch coefficient for {model}")
+        sigma = a_vt / math.sqrt(w * l * mult)
+        terms[source_of(cell, inst)].append((even_term(*sweep(f"s{k}.txt")) - e0) / STEP_V * sigma)
+    rows = budget({k: v for k, v in terms.items() if v})
+    total = math.sqrt(sum(r * r for _, r in rows))
+    print(f"bend_code = {code}")
+    print(f"bend_devices = {len(devs)}")
+    print(f"bend_line_pct = {100 * e_line:.6g}")
+    print(f"bend_schematic_pct = {100 * e0:.6g}")
+    print(f"bend_rss_pct = {100 * total:.6g}")
+    # a parabola's largest deviation from its best-fit line is 2/3 of its value at the span's ends
+    print(f"bend_nonlin_pct = {100 * total * 2 / 3:.6g}")
+    for name, r in rows:
+        print(f"bend_{name}_pct = {100 * r:.6g}")
+    print(f"model_bend: {time.time() - t0:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError, fm.ModelError, ValueError, OSError, KeyError) as e:
+        print(f"model_bend: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,282 @@
+# ============================================================================
+# model_yield.py             the trim's yield from model draws
+# ============================================================================
+"""Block samples from model_err at one corner, then draws of the model's parameters, each trimmed
+as far_sar trims (model/far_model.py emulate_trim); the record goes to runs/model_yield.txt."""
+from __future__ import annotations
+
+import argparse
+import datetime
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
+
+import err as model_err  # noqa: E402
+from model import far_model as fm  # noqa: E402
+
+# ---- settings ----------------------------------------------------------------
+CORNER = "ss_1v62_70C"
+SAMPLES = 60
+DRAWS = 1000
+DRAW_SEED = 20240601
+CORES = 2
+OUT = "build/model_yield"
+RECORD = "runs/model_yield.txt"
+# the mismatch row's last sign-off run: 28 of 30 transistor samples at ss_1v62_70C
+MC_PASS, MC_SAMPLES = 28, 30
+GROUPS = {"squarer": "sq_", "dac": "dac_", "pass stage": "pc_", "null": "null_", "comparator": "th_"}
+HIST_EDGES = np.arange(186.0, 214.5, 1.0)        # kOhm
+
+
+class YieldError(RuntimeError):
+    pass
+
+
+# ---- block samples -----------------------------------------------------------
+
+def run_samples(samples: int, cores: int, out: str) -> None:
+    cmd = ["signoff", "sim", "signoff/far.toml", "model_err", "--corner", CORNER,
+           "--samples", str(samples), "-j", str(cores), "--out", out]
+    print("model-yield: " + " ".join(cmd), file=sys.stderr)
+    p = subprocess.run(cmd, cwd=ROOT)
+    if p.returncode != 0:
+        raise YieldError(f"signoff sim exited {p.returncode}")
+
+
+def read_samples(folder: Path, samples: int) -> tuple[list[dict], list[dict]]:
+    """Each sample's parameters (blocks.txt) and figures (command.log); all must be there."""
+    params, figs = [], []
+    for k in range(1, samples + 1):
+        d = folder / f"{CORNER}_sample_{k}"
+        try:
+            params.append(model_err.read_params(d / "blocks.txt"))
+            log = (d / "command.log").read_text()
+        except (OSError, fm.ModelError) as e:
+            raise YieldError(f"sample {k}: {e}") from e
+        figs.append({m.group(1): float(m.group(2))
+                     for m in re.finditer(r"^(\w+) = (\S+)$", log, flags=re.M)})
+    names = list(params[0])
+    for k, p in enumerate(params, 1):
+        if list(p) != names:
+            raise YieldError(f"sample {k}: its parameters differ from sample 1's")
+    return params, figs
+
+
+# ---- draws -------------------------------------------------------------------
+
+def group_of(name: str) -> str:
+    hits = [g for g, prefix in GROUPS.items() if name.startswith(prefix)]
+    if len(hits) != 1:
+        raise YieldError(f"parameter {name}: belongs to {len(hits)} blocks")
+    return hits[0]
+
+
+def draw(params: list[dict], draws: int, seed: int) -> list[dict]:
+    """Normal draws with each block's sample mean and covariance, the blocks independent:
+    p = m + D^T z / sqrt(N - 1), D the N samples' deviations, z ~ N(0, I_N) per block and draw."""
+    names = list(params[0])
+    p = np.array([[s[n] for n in names] for s in params])
+    n = p.shape[0]
+    if n < 3:
+        raise YieldError(f"{n} samples: too few for a spread")
+    mean = p.mean(axis=0)
+    dev = p - mean
+    rng = np.random.default_rng(seed)
+    out = np.tile(mean, (draws, 1))
+    for g in GROUPS:
+        cols = [j for j, name in enumerate(names) if group_of(name) == g]
+        if not cols:
+            raise YieldError(f"no parameter of the {g}")
+        z = rng.standard_normal((draws, n))
+        out[:, cols] += z @ dev[:, cols] / math.sqrt(n - 1)
+    return [dict(zip(names, row)) for row in out]
+
+
+def trim_all(draws: list[dict]) -> tuple[list[fm.Trim], int]:
+    """Each draw's trim; a draw the model can't trim counts as a miss."""
+    trims, failed = [], 0
+    for p in draws:
+        try:
+            trims.append(fm.emulate_trim(model_err.blocks_from(p)))
+        except (fm.ModelError, ValueError):
+            failed += 1
+    return trims, failed
+
+
+def untrimmed_offset(p: dict) -> float:
+    """The model's offset at X, v = 0, code 32, null at its reset code, less the null's current."""
+    b = model_err.blocks_from(p)
+    nx, _ = b.null.current(fm.NULL_AT)
+    return float(fm.pin_current(b, "x", 0.0, 32, fm.NULL_AT, dh=0) - nx)
+
+
+# ---- statistics --------------------------------------------------------------
+
+def wilson(k: int, n: int, z: float = 1.96) -> tuple[float, float]:
+    """95% interval of a share k/n."""
+    if n <= 0 or not 0 <= k <= n:
+        raise YieldError(f"share {k} of {n}")
+    p = k / n
+    c = z * math.sqrt(p * (1 - p) / n + z * z / (4 * n * n))
+    d = 1 + z * z / n
+    return (p + z * z / (2 * n) - c) / d, (p + z * z / (2 * n) + c) / d
+
+
+def binom_cdf(k: int, n: int, p: float) -> float:
+    """P(X <= k), X ~ B(n, p)."""
+    return sum(math.comb(n, j) * p ** j * (1 - p) ** (n - j) for j in range(k + 1))
+
+
+def spread(a) -> str:
+    a = np.asarray(a, dtype=float)
+    return f"mean {a.mean():.4g}  sigma {a.std(ddof=1):.4g}  min {a.min():.4g}  max {a.max():.4g}"
+
+
+def histogram(r_kohm) -> list[str]:
+    r = np.asarray(r_kohm)
+    counts = [int(np.sum((r >= lo) & (r < hi))) for lo, hi in zip(HIST_EDGES[:-1], HIST_EDGES[1:])]
+    lines = [f"below {HIST_EDGES[0]:.0f}    {int(np.sum(r < HIST_EDGES[0]))}"]
+    lines += [f"{lo:.0f}-{hi:.0f}    {c}" for lo, hi, c in zip(HIST_EDGES[:-1], HIST_EDGES[1:], counts)]
+    lines.append(f"{HIST_EDGES[-1]:.0f} and above    {int(np.sum(r >= HIST_EDGES[-1]))}")
+    return lines
+
+
+# ---- the record ----------------------------------------------------------------
+
+def parameter_lines(params: list[dict]) -> list[str]:
+    """Each block parameter's spread over the samples, in readable units."""
+    def col(name):
+        return np.array([p[name] for p in params])
+
+    out = []
+    g = col("sq_d1")
+    out.append(f"squarer slope g_s          {spread(g * 1e3)}  (1e-3 sqrt(A)/V; sigma {100 * g.std(ddof=1) / g.mean():.2f} %)")
+    out.append(f"squarer offset V_os        {spread(-col('sq_d0') / g * 1e3)}  (mV)")
+    out.append(f"squarer bend d2            {spread(col('sq_d2') * 1e6)}  (1e-6 sqrt(A)/V^2)")
+    for k in range(fm.BITS):
+        for side in "ab":
+            w = col(f"dac_w{k}_{side}")
+            out.append(f"DAC weight {k} {side.upper()}             {spread(w * 1e9)}  (nA; sigma {100 * w.std(ddof=1) / w.mean():.2f} %)")
+    for side in "ab":
+        out.append(f"DAC fixed part {side.upper()}           {spread(col(f'dac_fixed_{side}') * 1e9)}  (nA)")
+    for j, c in enumerate(fm.SC_CODES):
+        for side in "xy":
+            out.append(f"pass gain a_sc {side.upper()}, code {c:2d}   {spread(col(f'pc_{side}{j}_c1'))}")
+            out.append(f"pass offset {side.upper()}, code {c:2d}      {spread(col(f'pc_{side}{j}_c0') * fm.I_UNIT * 1e9)}  (nA)")
+            out.append(f"pass bend c2 {side.upper()}, code {c:2d}     {spread(col(f'pc_{side}{j}_c2') * fm.I_UNIT * 1e9)}  (nA at 1 uA)")
+    u = np.array([model_err.blocks_from(p).null.u for p in params])
+    out.append(f"null step u                {spread(u * 1e9)}  (nA)")
+    for side in "xy":
+        out.append(f"null at code 0, {side.upper()}          {spread(col(f'null_base_{side}') * 1e9)}  (nA)")
+    out.append(f"comparator th_plus         {spread(col('th_plus') * 1e9)}  (nA)")
+    out.append(f"comparator th_minus        {spread(col('th_minus') * 1e9)}  (nA)")
+    return out
+
+
+def record(params, figs, draws, trims, failed, sample_trims, args, command: str) -> str:
+    n = len(draws)
+    passed = sum(t.passed for t in trims)
+    lo, hi = wilson(passed, n)
+    y = passed / n
+    r = np.array([t.r / 1e3 for t in trims])
+    err = np.array([t.err_pct for t in trims])
+    nl = np.array([100 * t.nonlin for t in trims])
+    off = np.array([t.offset * 1e9 for t in trims])
+    sat = sum(t.sat for t in trims)
+    rail = sum(fm.CODE_MAX in (t.c_plus, t.c_minus) for t in trims)
+    miss_r = sum(abs(t.err_pct) > fm.ERR_MAX_PCT for t in trims)
+    miss_nl = sum(100 * t.nonlin >= fm.NONLIN_MAX_PCT for t in trims)
+    s_pass = sum(t.passed for t in sample_trims)
+    off_un = np.array([untrimmed_offset(p) * 1e9 for p in draws])
+    off_tr = np.array([f["off_c32_na"] for f in figs])
+    p_le = binom_cdf(MC_PASS, MC_SAMPLES, y)
+    now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = [
+        "# ============================================================================",
+        "# model_yield.txt            the trim's yield over model draws",
+        "# ============================================================================",
+        f"# Generated by `{command}` (tools/model_yield.py) on {now}; not edited by hand.",
+        "",
+        "## Set-up",
+        f"corner                 {CORNER}",
+        f"block samples          {len(params)} (signoff sim model_err --samples {len(params)}: the sign-off's fixed seeds 1-{len(params)})",
+        f"block benches          squarer, DAC, square-root cells and current pass at codes {', '.join(map(str, fm.SC_CODES))}, null DAC, comparator thresholds",
+        f"draws                  {n}, numpy default_rng seed {args.seed}",
+        "distribution           normal, each block's parameters with their samples' mean and covariance, blocks independent",
+        "trim                   null at code 32 against th_minus, search + and search - (meas/search.py), R fitted at X over +-200 mV with DH on",
+        f"criterion              |R/200 kOhm - 1| <= {fm.ERR_MAX_PCT:g} % and linearity < {fm.NONLIN_MAX_PCT:g} % (row mismatch_trim)",
+        "",
+        "## Yield",
+        f"yield                  {passed} of {n} = {y:.3f} (95 % interval {lo:.3f}-{hi:.3f})",
+        f"draws not trimmable    {failed}",
+        f"misses on R            {miss_r}",
+        f"misses on linearity    {miss_nl}",
+        f"SAT raised             {sat} ({sat / n:.3f})",
+        f"a search at code 63    {rail} ({rail / n:.3f})",
+        f"model on the samples   {s_pass} of {len(sample_trims)} pass",
+        "",
+        "## Against the transistors",
+        f"mc_trim (last sign-off run, extracted core): {MC_PASS} of {MC_SAMPLES} = {MC_PASS / MC_SAMPLES:.3f}",
+        f"P(<= {MC_PASS} of {MC_SAMPLES} | model yield {y:.3f}) = {p_le:.3f}",
+        "untrimmed offset at X, v = 0, code 32 (nA):",
+        f"  model draws          {spread(off_un)}",
+        f"  core rig, samples    {spread(off_tr)}",
+        "  mc_trim              sigma 145 (last sign-off run)",
+        "offset after trim at X (nA):",
+        f"  model draws          {spread(off)}",
+        "  mc_trim              sigma 104 (last sign-off run)",
+        "",
+        "## After trim (draws)",
+        f"R (kOhm)               {spread(r)}",
+        f"R error (%)            {spread(err)}",
+        f"linearity (% FS)       {spread(nl)}",
+        f"offset (nA)            {spread(off)}",
+        f"code                   {spread([t.code for t in trims])}",
+        f"null code              {spread([t.null_code for t in trims])}",
+        "",
+        "## Histogram of R after trim (kOhm, count)",
+    ] + histogram(r) + ["", "## Block parameters over the samples"] + parameter_lines(params)
+    return "\n".join(lines) + "\n"
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description="the trim's yield over model draws")
+    ap.add_argument("--samples", type=int, default=SAMPLES)
+    ap.add_argument("--draws", type=int, default=DRAWS)
+    ap.add_argument("--seed", type=int, default=DRAW_SEED)
+    ap.add_argument("--cores", type=int, default=CORES)
+    ap.add_argument("--out", default=OUT)
+    ap.add_argument("--record", default=RECORD)
+    ap.add_argument("--reuse", action="store_true", help="read the samples already in --out")
+    args = ap.parse_args()
+    if args.samples < 3 or args.draws < 1:
+        raise YieldError("at least 3 samples and 1 draw")
+    if not args.reuse:
+        run_samples(args.samples, args.cores, args.out)
+    params, figs = read_samples(ROOT / args.out / "spec" / "model_err", args.samples)
+    draws = draw(params, args.draws, args.seed)
+    trims, failed = trim_all(draws)
+    if not trims:
+        raise YieldError("no draw could be trimmed")
+    sample_trims, _ = trim_all(params)
+    command = "make model-yield" if not args.reuse else "tools/model_yield.py --reuse"
+    text = record(params, figs, draws, trims, failed, sample_trims, args, command)
+    (ROOT / args.record).write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (YieldError, fm.ModelError, ValueError, OSError) as e:
+        print(f"model-yield: {e}", file=sys.stderr)
+        sys.exit(1)

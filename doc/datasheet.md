@@ -1,120 +1,157 @@
-# far: datasheet (second cut)
+# far: 200 kOhm self-calibrating floating active resistor
 
-far is a self-calibrating 200 kOhm floating active resistor on SKY130 for ECG and bioimpedance
-filters. Its core (squarer, two square-root halves, current pass) is drawn, and every row that the
-specification holds on the core is simulated from the core's extracted layout, with the other blocks
-as schematics (kit transistors with junction areas and wire-load estimates). Unless a row names
-another run, figures come from the sign-off run `signoff run signoff/far.toml` (and
-`signoff/far_core.toml` for the core alone) of 2026-12-25 (in a fresh clone, by `.ci/run`) on 8 cores. Corners: tt_1v80_27C,
-ss_1v62_0C, ss_1v62_70C, ff_1v98_0C. The sign-off tool's own table labels far.toml's rows "on the
-schematic" (that configuration is of kind models); the decks of those runs include far_core's
-extraction, so this page names the extracted core where the deck used it.
+## 1 Description
 
-## 1. Pins
+far is a two-terminal resistor of 200 kOhm between pins X and Y for the continuous-time filters of
+ECG and bioimpedance front ends on SKY130. It replaces a poly resistor of the same value, is linear
+over ±200 mV at 0.9 V common mode, and works from 1.62 to 1.98 V and 0 to 70 C. A squarer and two
+square-root halves linearise the core by complementary functions (C. Popa, "Improved Linearity Active
+Resistor with Negative Equivalent Resistance", 2006), so that R = 1/sqrt(K·IO), with K set by the
+squarer and IO by a 6-bit current DAC. At every power-up a search first nulls the core's offset, then
+sets the DAC's code so that the resistor's current at ±200 mV equals a 1.0 uA reference. A pin NEG
+turns the trimmed resistor into −200 kOhm.
+
+The core (squarer, square-root halves, current pass) is drawn in Magic from the kit's device
+generators. Every figure on this page names the run that made it and whether the core in that run
+was the schematic, the extracted layout, or the model. Unless a row names another run, figures come
+from the sign-off run `signoff run signoff/far.toml` (and `signoff/far_core.toml` for the core alone)
+of @@RUN@@ in a fresh clone by `.ci/run`. The sign-off tool labels far.toml's rows "on the schematic"
+because that configuration is of kind models; the decks of those runs include far_core's extraction,
+and this page names the extracted core wherever the deck used it. Corners are tt_1v80_27C,
+ss_1v62_0C, ss_1v62_70C and ff_1v98_0C.
+
+## 2 Pins
 
 The pins of far_top are listed in the following table.
 
 | pin | direction | level | function |
 |---|---|---|---|
-| X, Y | analog | 0.8-1.0 V each | the resistor; +-200 mV at 0.9 V common mode; current flows X to Y when VX > VY |
-| IBIAS | current in | 1.0 uA +-14% | the chip's bias (the DAC's range and the null's step scale with it) |
-| IREF | current in | 1.0 uA | the trim reference: trimmed R = (VTRIM_HI - VTRIM_LO) / IREF |
+| X, Y | analog | 0.8-1.0 V each | the resistor; ±200 mV at 0.9 V common mode; current flows X to Y when VX > VY (NEG = 0) |
+| IBIAS | current in | 1.0 uA ±14% | the chip's bias; the DAC's range and the null's step scale with it |
+| IREF | current in | 1.0 uA | the trim reference: trimmed R = (VTRIM_HI − VTRIM_LO) / IREF |
 | VTRIM_HI, VTRIM_LO | in | 1.0 V, 0.8 V | bench levels, used only during trim (1 mV of their difference is 0.5% of R) |
 | CLK | in | 1 MHz CMOS | the search's clock |
-| EN | in | CMOS | low: the search is reset, X and Y released at once; rising: trim (low while VDD ramps and for 2 CLK after) |
+| EN | in | CMOS | low: the search is reset and X, Y are released at once; rising: trim (low while VDD ramps and for 2 CLK after) |
+| NEG | in | CMOS | high: R = −200 kOhm once DONE is high; the trim always runs in the positive mode |
 | DONE, SAT | out | CMOS | DONE: trim finished; SAT: the null, a search or the trimmed code ended at 0 or 63 |
 | CODE[5:0] | out | CMOS | the trimmed code of the resistor's DAC |
 | NULL[5:0] | out | CMOS | the offset null's code (for test and the model) |
 | VDD, VSS | supply | 1.62-1.98 V | one supply |
 
-During trim (EN high, DONE low) the pins are cut from the core: the bench levels drive only the
-squarer's gates, so the filter around X and Y may stay connected (trim.sp carries 1 nF on each pin).
+The ports of each block and the trim steering are in `doc/ports.md`.
 
-## 2. Characteristics
+## 3 Operation
+
+### 3.1 The resistor
+
+The squarer (an nfet_01v8_lvt pair with its gates at X and Y) gives IOUT_A,B = (β/2)(Vb ± v/2)².
+Each square-root half turns its squarer current and IO into a current whose square root adds, and the
+current-pass stage takes the difference of the halves, IXY = 2·sqrt(IO)·(sqrt(IOUT_A) −
+sqrt(IOUT_B)) = sqrt(2β·IO)·v. IXY flows into X and out of Y. The squarer's gates only sense the pins;
+the current leaves the core at separate high-impedance outputs XO and YO, so the switches that join
+the outputs to the pins add no error. IO comes from far_dac: IO = IO_nom·(38 + code + DH/2)/63 for
+each half, with IO_nom set by IBIAS, and the half step DH on after the trim. far_null adds a floating
+correction current (31.5 − NULL)·u at XO and YO, u = IBIAS/80.
+
+### 3.2 Power-up trim
+
+During trim (EN high, DONE low) the pins are cut from the core: the bench levels drive only the
+squarer's gates, so the filter around X and Y may stay connected (trim.sp carries 1 nF on each pin,
+and the negative mode's bench a resistor across them). The search runs on a 1 MHz CLK. EN low resets
+every flop asynchronously (CODE = NULL = 100000, DONE = SAT = 0). EN is released through two flops on
+the ungated CLK, then the steps below follow. Each of the three searches takes one cycle a bit, MSB
+first: the trial code is set at a rising CLK edge, the comparator's latch evaluates at the falling
+edge 0.5 us later, and the decision is read at the next rising edge.
+
+| step | cycles | state | decision |
+|---|---|---|---|
+| sync | 2 | EN released | |
+| wait | 8 | NULLING = 1, CODE = NULL = 100000 | |
+| null search | 6 | v = 0 at the gates, YO against the pedestal | CMP = 1 keeps the null bit (a higher NULL sinks more at YO) |
+| swap | 2 | NULLING = 0, NULL held | |
+| search + | 6 | PH = 0: X's gate at VTRIM_HI, Y's at VTRIM_LO | CMP = 1 clears the code bit (R low, too much IO) |
+| swap | 2 | PH = 1, CODE = 100000 | |
+| search − | 6 | PH = 1, levels swapped | CMP = 1 keeps the code bit |
+| done | | CODE = (c+ + c− + 1) >> 1, DONE = 1, TRIM = 0 | |
+
+Both searches compare the current of YO against IREF, with matched pedestals on both comparator
+inputs. What the null leaves and the comparator's offset move the two searches apart and cancel in
+the mean, as long as both stay inside the DAC's range. DONE rises at the 32nd rising edge after EN
+(31.0 us). SAT is 1 when the null, either search or the mean ends at 0 or 63. NULL and CODE hold until
+EN falls. The resistance holds at the temperature where the trim ran.
+
+### 3.3 Negative-resistance mode
+
+@@NEG_OPERATION@@
+
+## 4 Electrical characteristics
 
 The following table gives each figure's least, typical (tt_1v80_27C) and greatest value over the four
-corners, its limit, the bench that made it and whether the core in it was the schematic or the
-extracted layout.
+corners, its limit, the bench that made it and whether the core in it was the schematic, the
+extracted layout or the model.
 
-| parameter | condition | min | typ | max | limit | bench, core |
-|---|---|---|---|---|---|---|
-| R after trim | every corner, +-200 mV best fit at the pins | 199.2 | 200.3 | 200.8 | 194-206 kOhm | trim.sp, extracted |
-| R after trim, IBIAS at 0.86 / 1.14 uA | ss_1v62_70C, ff_1v98_0C | 199.4 | | 200.9 | 194-206 kOhm | trim.sp, extracted |
-| time from EN to DONE | CLK 1 MHz | 31.0 | 31.0 | 31.0 | 40 us | trim.sp, extracted |
-| supply current after trim | tt | | 29.3 | | 30 uA | trim.sp, extracted |
-| start-up of the bias | from a 10 us ramp, to 1% | 3.0 | 3.8 | 4.9 | 10 us | startup.sp, extracted |
-| linearity, +-200 mV | at the trimmed code | 0.30 | 0.44 | 0.45 | 1% of full scale | core_dc.sp, extracted |
-| linearity of the core alone | IO for 200 kOhm from the bench | 0.31 | 0.44 | 0.45 | 1% of full scale | core_alone.sp, extracted |
-| linearity, +-300 mV (stretch) | at the trimmed code | 0.32 | 0.32 | 0.96 | 1% of full scale | core_dc.sp, extracted |
-| admittance flatness to 200 kHz | 0, +-150 mV | 0.021 | 0.023 | 0.027 | 1 dB | core_ac.sp, extracted |
-| 1 dB frequency of the admittance | worst bias | 1.18 | 1.29 | 1.34 | MHz | core_ac.sp, extracted |
-| phase margin on 1 pF | worst bias | 61.7 | 66.0 | 67.9 | 60 deg | core_ac.sp, extracted |
-| local loops' phase margin | followers, averagers | 63.2 | 65.2 | 65.7 | 60 deg | loops.sp, schematic copy |
-| least saturation margin in the core | 0 and +-200 mV | 55.2 | 69.9 | 92.7 | 50 mV | core_dc.sp, extracted |
-| output current noise at 1 kHz (stretch) | tt, code static, .noise estimate | | 12.2 | | 1.5 pA/rtHz | noise.sp, extracted |
-| model against transistors | same code | 0.28 | 0.36 | 0.43 | 1% | model, extracted |
-| DAC settling to a quarter step | worst code change | 0.057 | 0.062 | 0.072 | 0.4 us | dac.sp, schematic |
-| null step u | IBIAS 1.0 uA | 12.44 | 12.48 | 12.49 | 11.25-13.75 nA | null.sp, schematic |
-| null range | codes 0 and 63 | 391.9 | 393.0 | 393.4 | 354-433 nA | null.sp, schematic |
-| null supply current | code 32, with its bias | 0.965 | 0.968 | 0.969 | 1 uA | null.sp, schematic |
-| trim within +-4% under mismatch | ss_1v62_70C, 30 samples | | 0.933 | | 0.966 | mc_trim, extracted |
+@@CHAR_TABLE@@
 
-The stretch rows (noise, linearity over +-300 mV) are printed and gate nothing. The noise is an
-estimate from .noise with the code static: ngspice has no periodic noise analysis.
+The stretch rows (noise, linearity over ±300 mV) are printed and gate nothing.
 
-## 3. Trim under mismatch
+## 5 Trim under mismatch
 
-The specification's mismatch row runs 30 fixed-seed samples at ss_1v62_70C. Each sample's trim is
-predicted from DC tables of the whole trim path (far_bias, far_dac, far_null, the extracted far_core,
+The mismatch row runs 30 fixed-seed samples at ss_1v62_70C (mc_trim). Each sample's trim is predicted
+from DC tables of the whole trim path (far_bias, far_dac, far_null, the extracted far_core,
 far_trimsw and far_cmp in one circuit): the null's table at v = 0, both searches' tables after the
-null, and the comparator's thresholds from strobed transients (benches/mc_trim, meas/search.py emulating
-rtl/far_sar.sv). The following table summarises the samples.
+null, and the comparator's thresholds from strobed transients, with meas/search.py emulating
+rtl/far_sar.sv. The following table summarises the samples.
 
-| figure | mean | sigma | min | max |
-|---|---|---|---|---|
-| untrimmed R at code 32 (kOhm) | 222 | 8.6 | 204.5 | 234.5 |
-| untrimmed offset at v = 0, code 32 (nA) | -37 | 145 | -392 | 205 |
-| offset after the null, code 32 (nA) | 25 | 104 | -223 | 236 |
-| offset after trim at v = 0 (nA) | 21 | 104 | -224 | 230 |
-| R after trim (kOhm) | 200.0 | 4.1 | 192.1 | 209.4 |
-| linearity after trim (% FS) | 1.07 | 0.45 | 0.22 | 2.42 |
-| least saturation margin at +-200 mV (mV) | 86 | 7 | 66 | 96 |
+@@MC_TABLE@@
 
-28 of 30 samples trim within +-4% with a linearity under 2%, against the specification's 29; the
-row is listed in `signoff/pending`. Sample 9 misses on linearity (2.42%) and sample 18 on R (+4.7%).
-The offset after trim is about 21 mV sigma at the terminals (5 uS), against the specification's aim
-of 2 mV: the null reads YO, which both searches read, and does not see the X side's own copies and
-mirrors. In 13 samples one search ends at code 63 and SAT is raised, although R lies within +-4% in 12
-of them: the slow hot corner trims at codes 33-61 under mismatch, near the top of the DAC's range.
+@@MC_TEXT@@
 
-## 4. The core's layout
+![R after trim, 30 mismatch samples at ss_1v62_70C](img/mismatch_r.png)
 
-far_core is drawn by layout/far_core.tcl (Magic, the kit's device generators, explicit wires): the
-squarer pair as common-centroid units in an isolated p-well, the translinear units and their copies in
-common-centroid rows with dummies, the averager quads common-centroid, mirror pairs interdigitated,
-guard rings around each row. The core measures 100.8 x 120.1 um (12,113 um2); DRC and LVS are clean (`signoff run signoff/far_core.toml`), and its extraction adds 1.13 pF of wiring capacitance in all.
+@@YIELD@@
+
+## 6 Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise of
+this clocked circuit is an estimate from .noise with the code static, at the code that trims each
+corner. The output is the short-circuit current noise at X with Y at AC ground.
+
+@@NOISE@@
+
+## 7 The model
+
+@@MODEL@@
+
+## 8 Negative-resistance mode
+
+@@NEG@@
+
+## 9 Search logic
+
+@@LOGIC@@
+
+## 10 The drawn core
+
+far_core is drawn by `layout/far_core.tcl` (Magic, the kit's device generators, explicit wires): the
+squarer pair as common-centroid units in an isolated p-well, the translinear units and their copies
+in common-centroid rows with dummies, the averager quads common-centroid, mirror pairs
+interdigitated, guard rings around each row. The core measures 100.8 x 120.1 um (12,113 um²). DRC and
+LVS are clean in `signoff run signoff/far_core.toml`, and the extraction adds 1.13 pF of wiring
+capacitance in all.
 
 ![far_core, drawn](img/far_core_layout.png)
 
-## 5. Curves
+## 11 Curves
+
+The plots are written by `tools/plots.py` from the sign-off run's folders (`make plots`). Above
+about 10 MHz the admittance is the pins' own capacitance, not the resistor.
 
 ![Deviation from the best-fit line at the trimmed code, four corners](img/linearity.png)
 
-![Admittance of the core at tt_1v80_27C, biases 0 and +-150 mV](img/admittance.png)
+![Admittance of the core at tt_1v80_27C, biases 0 and ±150 mV](img/admittance.png)
 
 ![The whole IP's current after its power-up trim, four corners](img/trimmed.png)
 
-The plots are written by `tools/plots.py` from the sign-off run's folders (`make plots`). Above about
-10 MHz the admittance is the pins' own capacitance, not the resistor.
+## 12 Verification
 
-## 6. How it trims
-
-At EN's rise the search waits 10 cycles (two synchronise EN), then nulls the core's offset: with both
-squarer gates at VTRIM_HI (v = 0), a 6-bit search sets far_null's floating current so that the
-current YO delivers matches the comparator's pedestal. Then two 6-bit searches run, with X's gate at
-VTRIM_HI and Y's at VTRIM_LO, then swapped, the comparator judging the current of YO in both against
-IREF (with matched pedestals on both inputs), and CODE = (c+ + c- + 1) >> 1. Each search takes one
-cycle a bit: the code is set at CLK's rise and the comparator strobed at its fall. What the null leaves
-and the comparator's offset move the two searches apart and cancel in the mean, as long as both stay
-inside the DAC's range. The DAC adds half a step after DONE. DONE rises 31 us after EN. Resistance holds
-at the temperature where the trim ran.
+@@BENCHES@@

@@ -237,3 +237,21 @@ Each failure met while designing, with its cause and fix. Runs are schematic unl
 - **F1 at ss_1v62_70C gave no value:** under F1, R never reached 200 kOhm in core_alone, so the
   bisection failed. Fix: scan, bisect, fall back to the nearest IO, and the own row r_reached.
 
+
+## Revision 3: the model's records, the noise model, the negative mode
+
+- **The noise model put a third of the 1 kHz noise in the T_O diodes** (23.6% each against .noise's
+  9.1%, total 9% low at tt): it weighed the averager's two inputs by the input devices' gm, as if
+  each pair were balanced. The pairs are not (their inputs are V(T_OUT) and V(T_O), tens of mV
+  apart), so one pair's input device runs at a third of the other's gm. Fix: each pair weighs by the
+  series gm of its two devices, and a tail's noise enters an unbalanced pair; the model then lies
+  within 3-4% of .noise at the four corners.
+- **The unit noise bench read pfets backwards:** ngspice reports a pfet's VGS, VDS and VBS as
+  magnitudes. Fix: the bench negates them for a pfet before biasing its unit.
+- **model_bend never read the sign-off's netlist,** so the tool refused its figures. Fix: the code
+  and the nominal line come from the netlist as signed off, the sensitivities from the schematic
+  cells at that code.
+- **The deck writer took ngspice's device parameters for placeholders** (`@m...[delvto]` holds an
+  `@`). Fix: model_bend writes its decks directly.
+- **The yield histogram counted a value twice:** numpy closes its last bin on the right, so a value
+  at the top edge fell in the last bin and in "above". Fix: half-open bins counted by hand.
