@@ -1,4 +1,6 @@
-# far: the self-calibrating 200 kOhm floating active resistor (SKY130).
+# ============================================================================
+# Makefile                   far: build, trim, test, records
+# ============================================================================
 #   make trim     the main job: the whole circuit powers up and trims itself at tt_1v80_27C
 #   make test     the tests: pytest, then the sign-off run whole on signoff/far.toml and far_core.toml
 #   make cosim    the search logic as a Verilator library for ngspice's d_cosim

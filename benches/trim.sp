@@ -1,36 +1,33 @@
-* trim: the whole far_top from a supply ramp: power-on, the search co-simulated, then a +-200 mV staircase
-* VDD ramps 0 -> vdd in 5 us (uic: every node starts at 0 V); EN (the chip's power-on reset) stays low
-* until 2 us after the ramp, then rises; CLK is 1 MHz from 5 us, 2 ns edges through 1 kOhm. IBIAS and
-* IREF are 1.0 uA sources with 1 GOhm of output resistance; VTRIM_HI/LO are 1.0 V and 0.8 V through
-* 1 kOhm. X and Y carry the filter's 1 nF each and are driven at 0.9 V +- v/2 through 1 kOhm; after DONE
-* v steps -200 ... +200 mV in 9 steps of 2 us, and each step's pin voltages V(X) - V(Y) and current into
-* X (an ammeter at the pin) are taken 1.9 us into the step and fitted by meas/trim.py (the post script):
-* r_kohm at the pins (design review R8). Prints done_us (EN rise to DONE rise), code, null_code, sat,
-* idd_ua (mean VDD current over 68-72 us, v = 0, after trim), ina_mv (INA during search +), ix_trim_na
-* (mean current into X during trim, with the pins cut from the core) and settle_mv: the largest change
-* of V(INA) between a strobe (0.5 us after the code changed) and the end of that bit, over the 18 bits of
-* the null and both searches (at ~35 uS of the comparator's input diode, a quarter step is ~0.1 mV).
+* trim: the whole far_top powers up, trims itself, then a +-200 mV staircase
+* ============================================================================
+* trim.sp                    power-up trim of far_top, R at the pins
+* ============================================================================
+* uic: every node starts at 0 V, and the search is co-simulated (d_cosim). Each staircase step is
+* read 1.9 us into it and fitted at the pins by meas/trim.py (design review R8).
+
+* ---- supplies, power-on reset and clock ---------------------------------------
+* EN low until 2 us after the 5 us ramp; CLK 1 MHz from 5 us, 2 ns edges
 .param ten=7u
-* the bias and reference currents in uA: 1.0 each; rows move them (port limits, an open pin)
+* bias and reference in uA; rows move them (port limits, an open pin)
 .param ibias_ua=1 iref_ua=1
 Vdd vdd 0 PWL(0 0 5u {vdd})
 Vddb vddb 0 {vdd}
-* the chip's power-on reset and clock
 Ven enp 0 PWL(0 0 {ten} 0 {ten+2n} {vdd})
 Ren enp en 1k
 Vck ckp 0 PULSE(0 {vdd} 5u 2n 2n 498n 1u)
 Rck ckp clk 1k
-* bias and reference currents (sources with 1 GOhm output resistance)
+* ---- IBIAS, IREF: sources with 1 GOhm ------------------------------------------
 Ibias vddb ibias {ibias_ua*1u}
 Rbo ibias 0 1G
 Iref vddb iref {iref_ua*1u}
 Rro iref 0 1G
-* bench levels
+* ---- bench levels through 1 kOhm ----------------------------------------------
 Vhi hip 0 1.0
 Rhi hip vhi 1k
 Vlo lop 0 0.8
 Rlo lop vlo 1k
-* the filter around the pins: 1 nF on each; the staircase behind 1 kOhm; ammeters at the pins
+* ---- the filter on the pins: 1 nF each, the staircase behind 1 kOhm ------------
+* -200 ... +200 mV in 9 steps of 2 us after DONE; ammeters at the pins
 Vxs xs 0 PWL(0 0.9 48u 0.9 48.02u 0.8 50u 0.8 50.02u 0.825 52u 0.825 52.02u 0.85 54u 0.85 54.02u 0.875
 + 56u 0.875 56.02u 0.9 58u 0.9 58.02u 0.925 60u 0.925 60.02u 0.95 62u 0.95 62.02u 0.975 64u 0.975 64.02u 1.0
 + 66u 1.0 66.02u 0.9)
@@ -43,6 +40,7 @@ Cxf xf 0 1n
 Cyf yf 0 1n
 Vix xf x 0
 Viy yf y 0
+* ---- far_top, NEG low ----------------------------------------------------------
 .model far_sar_cosim d_cosim simulation="$ROOT/build/rtl/far_sar_cosim.so" delay=0.5n
 .include cells/far_top.spice
 Xdut x y ibias iref vhi vlo clk en 0 done sat c0 c1 c2 c3 c4 c5 n0 n1 n2 n3 n4 n5 vdd 0 far_top
@@ -62,6 +60,7 @@ Xm3 n3 0 0 vddb vddb m3 sky130_fd_sc_hd__inv_1
 Xm4 n4 0 0 vddb vddb m4 sky130_fd_sc_hd__inv_1
 Xm5 n5 0 0 vddb vddb m5 sky130_fd_sc_hd__inv_1
 
+* ---- analysis -------------------------------------------------------------------
 .control
 set num_threads=1
 let vs = 0

@@ -24,15 +24,16 @@ SETTLE_BAND = 0.02   # of the step
 def staircase(path):
     """(R in ohm, offset in A, largest deviation as a fraction of full scale) of one staircase.
 
-    Each step is read by its own .meas and a failed .meas keeps the last value, so a step that does
-    not rise, or a staircase that does not cross zero, fails. A low resistance is measured, not
-    refused: it holds the pins inside +-200 mV through the sources' 1 kOhm.
+    Each step is read by its own .meas and a failed .meas keeps the last value, so a step whose
+    voltage does not rise (a stale one repeats it exactly), or a staircase that does not cross zero,
+    fails. A low resistance is measured, not refused: a short holds the pins within a few mV of each
+    other through the sources' 1 kOhm, so the rise of a step may be well under a millivolt.
     """
     v, i = read_columns(path, 2)
     if len(v) != STEPS:
         raise MeasureError(f"{path}: {len(v)} steps, expected {STEPS}")
     rise = np.diff(v)
-    if np.min(rise) < 2e-3:
+    if np.min(rise) <= 0:
         raise MeasureError(f"{path}: the voltage does not rise at every step (least rise {np.min(rise):.3g} V)")
     if v[0] >= 0 or v[-1] <= 0:
         raise MeasureError(f"{path}: the steps span {v[0]:.3f} to {v[-1]:.3f} V, not across zero")

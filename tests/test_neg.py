@@ -84,11 +84,14 @@ def test_sign_is_kept(tmp_path):
 
 
 def test_short_is_measured(tmp_path):
-    # a crossed gate left on in the positive mode shorts X to Y: 400 Ohm is a figure, -99.8 %
+    # a crossed gate left on in the positive mode shorts X to Y: 400 Ohm is a figure, -99.8 %;
+    # 82 Ohm (ff_1v98_0C) rises under 2 mV a step and is still a figure
     bench(tmp_path, r_pos=400.0)
     f = neg.figures(tmp_path)
     assert f["r_pos_kohm"] == pytest.approx(0.4, rel=1e-6)
     assert f["pos_err_pct"] == pytest.approx(-99.8, rel=1e-6)
+    bench(tmp_path, r_pos=82.0)
+    assert neg.figures(tmp_path)["r_pos_kohm"] == pytest.approx(0.082, rel=1e-6)
 
 
 def test_margin_is_worst_bias_both_orders(tmp_path):

@@ -30,8 +30,10 @@ DRAW_SEED = 20240601
 CORES = 2
 OUT = "build/model_yield"
 RECORD = "runs/model_yield.txt"
-# the mismatch row's last sign-off run: 28 of 30 transistor samples at ss_1v62_70C
-MC_PASS, MC_SAMPLES = 28, 30
+# the mismatch row's last sign-off run (mc_trim, extracted core): 27 of 30 samples at ss_1v62_70C,
+# offset at X at code 32 sigma 145 nA untrimmed, 99 nA after trim
+MC_PASS, MC_SAMPLES = 27, 30
+MC_OFFSET_SIGMA_NA, MC_TRIM_OFFSET_SIGMA_NA = 145, 99
 GROUPS = {"squarer": "sq_", "dac": "dac_", "pass stage": "pc_", "null": "null_", "comparator": "th_"}
 HIST_EDGES = np.arange(186.0, 214.5, 1.0)        # kOhm
 
@@ -229,10 +231,10 @@ def record(params, figs, draws, trims, failed, sample_trims, args, command: str)
         "untrimmed offset at X, v = 0, code 32 (nA):",
         f"  model draws          {spread(off_un)}",
         f"  core rig, samples    {spread(off_tr)}",
-        "  mc_trim              sigma 145 (last sign-off run)",
+        f"  mc_trim              sigma {MC_OFFSET_SIGMA_NA} (last sign-off run)",
         "offset after trim at X (nA):",
         f"  model draws          {spread(off)}",
-        "  mc_trim              sigma 104 (last sign-off run)",
+        f"  mc_trim              sigma {MC_TRIM_OFFSET_SIGMA_NA} (last sign-off run)",
         "",
         "## After trim (draws)",
         f"R (kOhm)               {spread(r)}",

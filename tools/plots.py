@@ -4,6 +4,7 @@
 """The datasheet's plots (doc/img/*.png) from core_dc's sweeps (diff.txt), core_ac's admittance
 (y_*.txt), trim's staircase (stair.txt) and mc_trim's samples (command.log) of a sign-off run's
 spec folder, by default build/signoff/far/spec. A missing file fails; make plots installs matplotlib."""
+import re
 import sys
 from pathlib import Path
 
@@ -84,19 +85,39 @@ def sample_figure(path, name):
     return float(hits[0])
 
 
+def model_histogram(path=Path("runs/model_yield.txt")):
+    """(bin edges in kOhm, counts) of the model's draws from the record's histogram section."""
+    edges, counts = [], []
+    rows = path.read_text().split("## Histogram of R after trim")[1].split("##")[0].splitlines()
+    for ln in rows[1:]:
+        parts = ln.split()
+        if len(parts) == 2 and "-" in parts[0]:
+            lo, hi = (float(x) for x in parts[0].split("-"))
+            edges.append(lo)
+            counts.append(int(parts[1]))
+    draws = re.findall(r"(?m)^draws\s+(\d+),", path.read_text())
+    if len(counts) < 10 or len(draws) != 1:
+        raise SystemExit(f"{path}: no histogram or no count of draws")
+    return np.array(edges + [hi]), np.array(counts), int(draws[0])
+
+
 def mismatch_histogram(run):
     logs = sorted((run / "mc_trim").glob("ss_1v62_70C_sample_*/command.log"))
     if len(logs) < 2:
         raise SystemExit(f"{run / 'mc_trim'}: no samples")
     r = np.array([sample_figure(p, "r_kohm") for p in logs])
     fig, ax = plt.subplots(figsize=(5.5, 3.0), dpi=90)
-    ax.hist(r, bins=np.arange(188, 214, 1.0), color="tab:blue", edgecolor="k", lw=0.5)
+    ax.hist(r, bins=np.arange(186, 215, 1.0), color="tab:blue", edgecolor="k", lw=0.5,
+            label=f"transistors: {len(r)} samples (mc_trim, extracted core)")
+    edges, counts, draws = model_histogram()
+    ax.stairs(counts * len(r) / draws, edges, color="tab:red", lw=1.2,
+              label=f"model: {draws} draws scaled to {len(r)} (make model-yield)")
     for edge in (192, 208):
         ax.axvline(edge, color="k", lw=0.8, ls=":")
     ax.set_xlabel("R after trim (kOhm)")
     ax.set_ylabel("samples")
-    ax.set_title(f"R after trim, {len(r)} mismatch samples at ss_1v62_70C (mc_trim, extracted core)",
-                 fontsize=8)
+    ax.set_title("R after trim under mismatch at ss_1v62_70C; dotted: ±4%", fontsize=8)
+    ax.legend(fontsize=6)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(OUT / "mismatch_r.png")

@@ -179,6 +179,7 @@ def main() -> int:
     print(f"bend_devices = {len(devs)}")
     print(f"bend_line_pct = {100 * e_line:.6g}")
     print(f"bend_schematic_pct = {100 * e0:.6g}")
+    print(f"bend_base_diff_pct = {100 * abs(e0 - e_line):.6g}")
     print(f"bend_rss_pct = {100 * total:.6g}")
     # a parabola's largest deviation from its best-fit line is 2/3 of its value at the span's ends
     print(f"bend_nonlin_pct = {100 * total * 2 / 3:.6g}")

@@ -269,6 +269,7 @@ def main() -> int:
     fig["off_slope_na"] = offset_slope(off_x) * 1e9
     for c in (8, 32, 56):
         fig[f"off_model_c{c}_na"] = model_off[c] * 1e9
+    fig["off_model_err_na"] = max(abs(model_off[c] - off_x[c]) for c in (8, 32, 56)) * 1e9
     fig["sq_vos_mv"] = sq.v_os * 1e3
     fig["a_sc_x_c32"] = cp.x[1][1]
     fig["a_sc_y_c32"] = cp.y[1][1]

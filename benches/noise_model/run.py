@@ -1,10 +1,11 @@
 # ============================================================================
 # run.py                     noise_model: the model's noise against .noise
 # ============================================================================
-"""Three ngspice runs on the schematic cells at one corner, then model/far_noise.py.
+"""Four ngspice runs at one corner, then model/far_noise.py.
 
-  rig.sp    the core rig at the code for 200 kOhm (find_code.ctl), its operating point, and .noise
-            of the current in X's path as benches/noise.sp takes it (the reference);
+  ref.sp    the core rig with the sign-off's netlist (far_core's extraction): the code for 200 kOhm
+            (find_code.ctl) and .noise of the current in X's path as benches/noise.sp takes it;
+  rig.sp    the core rig on the schematic cells at that code: each device group's operating point;
   units.sp  each device group's own drain current noise: one unit at its operating point (VGS, VDS,
             VBS), a .noise of its drain current at 1 kHz and 100 kHz;
   dac.sp    far_bias and far_dac at the code, each output into a source at its operating voltage:
@@ -23,7 +24,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas.fit import MeasureError  # noqa: E402
-from meas.ngrun import BAD, BenchError, env, kit_cells, ngspice  # noqa: E402
+from meas.ngrun import BAD, BenchError, env, kit_cells, ngspice, prepare  # noqa: E402
 from model import far_noise as fn  # noqa: E402
 
 # ---- the schematic and its device groups ---------------------------------------
@@ -140,26 +141,34 @@ def code_figure(text: str) -> int:
 
 
 # ---- decks ---------------------------------------------------------------------
-def rig_deck(includes, paths) -> str:
-    ops = []
-    for k, (path, model) in enumerate(paths):
-        vec = device_vector(path.split("+")[0], model)
-        ops.append(f"let p{k} = {vec}[gm]")
-    lines = ["* noise_model: the core rig at its code, operating point and .noise"]
+def ref_deck(includes) -> str:
+    """The sign-off's netlist in the core rig: the code for 200 kOhm and .noise as noise.sp takes it."""
+    lines = ["* noise_model: the core rig as signed off, its code and .noise"]
     lines += [f".include {p}" for p in includes]
     lines += [f".include {ROOT}/benches/inc/core_rig.cir", ".options sparse", "Hn nout 0 Vax 1",
               ".control", "set num_threads=1", "let in1k = -1", "let in100k = -1", "let kf = 0",
-              f"source {ROOT}/benches/inc/find_code.ctl", 'echo "code = $&code"', "op"]
-    for k, (path, model) in enumerate(paths):
-        for part, dev in enumerate(path.split("+")):
-            vec = device_vector(dev, model)
-            lines.append(f'echo "op {k}.{part} = $&{vec}[gm] $&{vec}[vgs] $&{vec}[vds] $&{vec}[vbs]"')
-    lines += ['echo "node ioa = $&v(ioa)"', 'echo "node iob = $&v(iob)"',
+              f"source {ROOT}/benches/inc/find_code.ctl", 'echo "code = $&code"',
               "alter vsw ac = 1", "noise v(nout) vsw dec 20 10 1meg 1", "setplot previous",
               f"source {ROOT}/benches/inc/noise_at.ctl",
               "if in1k <= 0 or in100k <= 0", '  echo "error: a noise figure was not measured"',
               "  quit 1", "end", 'echo "ref_in_1k = $&in1k"', 'echo "ref_in_100k = $&in100k"',
               "quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rig_deck(includes, paths, code: int) -> str:
+    """The schematic cells in the core rig at CODE: each group's operating point."""
+    lines = ["* noise_model: the core rig on the schematic cells, operating point at the code"]
+    lines += [f".include {p}" for p in includes]
+    lines += [f".include {ROOT}/benches/inc/core_rig.cir", ".control", "set num_threads=1",
+              "let vs = 0", "let vb = 0", "op", "let vs[0] = v(vdd)"]
+    lines += [f"let vb[0] = {code >> k & 1}*vs\nalter vp{k} dc = $&vb" for k in range(6)]
+    lines += ["op"]
+    for k, (path, model) in enumerate(paths):
+        for part, dev in enumerate(path.split("+")):
+            vec = device_vector(dev, model)
+            lines.append(f'echo "op {k}.{part} = $&{vec}[gm] $&{vec}[vgs] $&{vec}[vds] $&{vec}[vbs]"')
+    lines += ['echo "node ioa = $&v(ioa)"', 'echo "node iob = $&v(iob)"', "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -237,12 +246,10 @@ quit 0
 # ---- the bench -----------------------------------------------------------------
 def main() -> int:
     t0 = time.time()
-    run_dir = Path(env("SIGNOFF_DIR"))
-    vdd = float(env("SIGNOFF_VDD"))
-    (run_dir / "kit_cells.spice").write_text(kit_cells(KIT_CELLS))
-    (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=12\n")
+    run_dir, vdd, net_includes = prepare(["far_bias", "far_dac"], KIT_CELLS, ROOT / "cells")
     includes = [env("SIGNOFF_HEADER")] + [str(ROOT / "cells" / f"{c}.spice") for c in CELLS]
-    includes += ["kit_cells.spice"]
+    (run_dir / "kit_sc.spice").write_text(kit_cells(KIT_CELLS))
+    includes += ["kit_sc.spice"]
     bodies = {}
     for c in CELLS:
         bodies.update(subckt_bodies((ROOT / "cells" / f"{c}.spice").read_text()))
@@ -257,16 +264,20 @@ def main() -> int:
                 raise BenchError(f"{name}: units of unequal size")
         plan.append((name, units[0], stack, len(units)))
 
-    # 1. the rig: code, operating point, reference
-    paths = [(first, stack[0][0]) for _, first, stack, _ in plan]
-    (run_dir / "rig.sp").write_text(rig_deck(includes, paths))
-    out = ngspice(run_dir, run_dir / "rig.sp", BAD)
+    # 1. the netlist as signed off: code and reference
+    (run_dir / "ref.sp").write_text(ref_deck(net_includes))
+    out = ngspice(run_dir, run_dir / "ref.sp", BAD)
     code = code_figure(out)
-    ops = rows(out, "op", 4)
-    node = rows(out, "node", 1)
     ref = {f: figure(out, n) * 1e-12 for f, n in zip(FREQS, ("ref_in_1k", "ref_in_100k"))}
 
-    # 2. each group's unit
+    # 2. the schematic cells at that code: each group's operating point
+    paths = [(first, stack[0][0]) for _, first, stack, _ in plan]
+    (run_dir / "rig.sp").write_text(rig_deck(includes, paths, code))
+    out = ngspice(run_dir, run_dir / "rig.sp", BAD)
+    ops = rows(out, "op", 4)
+    node = rows(out, "node", 1)
+
+    # 3. each group's unit
     units, gms = [], {}
     for k, (name, first, stack, count) in enumerate(plan):
         biases = [ops.get(f"{k}.{j}") for j in range(len(stack))]
@@ -277,7 +288,7 @@ def main() -> int:
     (run_dir / "units.sp").write_text(unit_deck(includes, units))
     unit = rows(ngspice(run_dir, run_dir / "units.sp", BAD), "unit", 2)
 
-    # 3. the DAC's outputs
+    # 4. the DAC's outputs
     (run_dir / "dac.sp").write_text(dac_deck(includes, code, vdd, node["ioa"][0], node["iob"][0]))
     dac = rows(ngspice(run_dir, run_dir / "dac.sp", BAD), "dac", 2)
 

@@ -7,8 +7,11 @@ square root (complementary functions, Popa 2006), in two complementary halves, s
 R = 1/sqrt(K·IO). At every power-up a 6-bit search first nulls the core's offset at v = 0 with a
 floating correction current (far_null), then two mirrored successive-approximation searches set IO
 through a 6-bit current DAC until the resistor's current at ±200 mV equals a 1.0 uA reference; their
-mean cancels what the null leaves and the comparator's offset. The core is drawn (Magic, kit
-generators) and simulated from its extraction.
+mean cancels what the null leaves and the comparator's offset. A pin NEG turns the trimmed resistor
+into −200 kOhm (a reversing switch at the core's outputs; the trim always runs positive). The core is
+drawn (Magic, kit generators) and simulated from its extraction, and a Python model of the resistor's
+errors and noise, with its parameters from block benches at each corner, carries the records too long
+for CI.
 
 ```
             VTRIM_HI   VTRIM_LO                               IREF (1.0 uA in)
@@ -16,6 +19,7 @@ generators) and simulated from its extraction.
    X ----+  +--+----------+---------------------------------+   |
          +--|  far_trimsw (kit transmission gates)           |---+--> INA, INB --> far_cmp --CMP--+
    Y ----+  |  normal: X to XG and XO, Y to YG and YO        |        (diode inputs, latch)       |
+   NEG ---->|  NEG after DONE: XO to Y, YO to X              |                                    |
             |  trim: pins cut, XG/YG on the bench levels     |                                    |
             +----+--------+--------+--------+----------------+                                    |
                  XG       YG       XO       YO                                                    |
@@ -30,53 +34,63 @@ generators) and simulated from its extraction.
 
 ## Results
 
-From `signoff run signoff/far.toml` and `signoff run signoff/far_core.toml` (the sign-off run of this
-tree on 2026-12-25 in a fresh clone by `.ci/run`, 8 cores, 40 minutes in all). The core (far_core) is
-drawn: every row marked **extracted** simulates its extracted layout, with the other blocks as
-schematics (transistors, kit models, junction areas and wire-load estimates). Worst over the four
-corners tt_1v80_27C, ss_1v62_0C, ss_1v62_70C, ff_1v98_0C unless a corner is named.
+From `signoff run signoff/far.toml` and `signoff run signoff/far_core.toml`, the sign-off run of this
+revision on 2026-12-25 in a fresh clone by `.ci/run` (8 cores). The core (far_core) is drawn: every
+row marked **extracted** simulates its extracted layout, with the other blocks as schematics
+(transistors, kit models, junction areas and wire-load estimates). Worst over the four corners
+tt_1v80_27C, ss_1v62_0C, ss_1v62_70C, ff_1v98_0C unless a corner is named.
 
 | row | limit | result | source, run |
 |---|---|---|---|
-| function_tt: R after power-up trim, tt_1v80_27C | 194-206 kOhm | 200.3 kOhm, met | extracted core, trim.sp |
-| r_trim: R after trim, every corner | 194-206 kOhm | 199.2-200.8 kOhm, met | extracted core, trim.sp |
+| function_tt: R after power-up trim, tt_1v80_27C | 194-206 kOhm | 200.1 kOhm, met | extracted core, trim.sp |
+| r_trim: R after trim, every corner | 194-206 kOhm | 199.1-200.6 kOhm, met | extracted core, trim.sp |
 | done_time: EN to DONE, 1 MHz | <= 40 us | 31.0 us, met | extracted core + co-simulated logic, trim.sp |
 | idd: supply current after trim, tt | <= 30 uA | 29.3 uA, met (core 20.4, DAC 5.3, bias 3.7, null 1.0) | extracted core, trim.sp; blocks from core_dc and null |
 | startup: bias settled after the supply ramp | <= 10 us | 3.0-4.9 us, met | extracted core, startup.sp |
 | linearity: deviation over ±200 mV at the trimmed code | <= 1% FS | 0.30-0.45%, met | extracted core, core_dc.sp |
 | linearity of the core alone (far_core.toml) | <= 1% FS | 0.31-0.45%, met; DRC and LVS clean, 100.8 x 120.1 um | extracted core, core_alone.sp |
 | bandwidth: \|Y\| departure up to 200 kHz, 0 and ±150 mV | <= 1 dB | 0.021-0.027 dB, met (1 dB point >= 1.18 MHz) | extracted core, core_ac.sp |
-| stability: phase margin on 1 pF | >= 60 deg | 61.7-67.9 deg, met (66.1 deg at ss_1v62_70C on the schematic) | extracted core, core_ac.sp |
-| mismatch_trim: 30 samples at ss_1v62_70C within ±4%, linearity < 2% | >= 0.966 | 0.933 (28 of 30), **missed**: listed | extracted core, mc_trim |
+| stability: phase margin on 1 pF | >= 60 deg | 61.7-67.9 deg, met | extracted core, core_ac.sp |
+| mismatch_trim: 30 samples at ss_1v62_70C within ±4%, linearity < 2% | >= 0.966 | 0.900 (27 of 30), **missed**: listed; the model's 1000 draws give 0.909 | extracted core, mc_trim; model, make model-yield |
 | model_agreement: model's R against the transistors' | <= 1% | 0.28-0.43%, met | model against extracted core, model |
 | sar_bench: failures / cases | 0 / >= 64 | 0 / 3680, met | RTL, Verilator |
-| sar_reset: unknown outputs after reset | 0 | 0, met | RTL, Icarus |
+| sar_reset: unknown outputs after reset | 0 | 0 of 139 checks, met | RTL, Icarus |
 | sar_route: violations | 0 | 0, met | sky130_fd_sc_hd flow, sar_flow |
-| sar_setup, sar_hold: slack, slow and fast, 5% derate | >= 0 ns | 97.7 ns, 0.16 ns, met | sky130_fd_sc_hd flow, sar_flow |
+| sar_setup, sar_hold: slack, 5% derate | >= 0 ns | slow (ss_100C_1v60): setup 97.67 ns, hold 0.63 ns; fast (ff_n40C_1v95): setup 99.13 ns, hold 0.16 ns; met | sky130_fd_sc_hd flow, sar_flow: 241 cells (36 flops), 2286 um2 without taps |
 | noise at 1 kHz, tt (stretch) | <= 1.5 pA/rtHz | 12.2 pA/rtHz, missed | extracted core, noise.sp (.noise, code static: an estimate) |
 | linearity over ±300 mV (stretch) | <= 1% FS | 0.32-0.96%, met | extracted core, core_dc.sp |
 | local_loops: each local loop's phase margin (own) | >= 60 deg | 63.2-65.7 deg, met | schematic copy of the core, loops.sp |
 | sat_margin: least saturation margin in the core (own) | >= 50 mV | 55.2-92.7 mV, met | extracted core, core_dc.sp |
-| r_trim_ibias: R after trim at IBIAS 0.86 and 1.14 uA (own) | 194-206 kOhm | 199.4-200.9 kOhm, met | extracted core, trim.sp |
-| sat_iref_open, done_iref_open: IREF open (own) | SAT 1, <= 40 us | SAT 1, 31.0 us, met | extracted core, trim.sp |
-| sat_ibias_open, done_ibias_open: IBIAS open (own) | SAT 1, <= 40 us | SAT 1, 31.0 us, met | extracted core, trim.sp |
-| DAC range, steps, half step, settling (own) | 0.58-0.62, 1.55-1.65 uA; 12-20 nA; 5-11 nA; <= 0.4 us | 0.598-0.604, 1.589-1.605 uA; 15.7-15.9 nA; 8.9-9.0 nA; 0.057-0.072 us, met | schematic, dac.sp |
+| r_trim_ibias: R after trim at IBIAS 0.86 and 1.14 uA (own) | 194-206 kOhm | 199.3-200.8 kOhm, met | extracted core, trim.sp |
+| sat_iref_open, done_iref_open, sat_ibias_open, done_ibias_open (own) | SAT 1, <= 40 us | SAT 1, 31.0 us, met | extracted core, trim.sp |
+| model_noise: model's noise against .noise, 1 and 100 kHz (own) | <= 10% | 2.9-4.1%, met (.noise 10.6-16.0 pA/rtHz at 1 kHz) | model against extracted core, noise_model |
+| model_offset: model's offset at v = 0 against the core rig's (own) | <= 5 nA | 0.001-0.003 nA, met | model against extracted core, model_err |
+| model_step_min: the model's smallest DAC step (own) | >= 8 nA | 15.86-15.87 nA, met; F2 takes it to about 0.02 nA | model of the schematic DAC, model_dac |
+| model_bend_base: the bend model's schematic against the netlist (own) | <= 0.05% FS | 1e-8-6e-8%, met | model_bend |
+| neg_r: −R with NEG high, after a trim with NEG high (own) | ±3% of 200 kOhm | −199.8 to −201.4 kOhm (−0.11 to +0.67%), met | extracted core + co-simulated logic, neg.sp |
+| neg_linearity (own) | <= 1% FS | 0.43-0.59%, met | extracted core, neg.sp |
+| neg_stability: net load beside 133 kOhm of poly, 1 pF (own) | >= 60 deg | 142.0-151.4 deg, met (net 271-585 kOhm) | extracted core, neg_ac.sp |
+| neg_return: R after NEG falls (own) | ±3% of 200 kOhm | 198.9-200.4 kOhm, met | extracted core, neg.sp |
+| DAC range, steps, half step, settling (own) | 0.58-0.62, 1.55-1.65 uA; 12-20 nA; 5-11 nA; <= 0.4 us | 0.598-0.604, 1.589-1.604 uA; 15.7-15.9 nA; 8.9-9.0 nA; 0.057-0.072 us, met | schematic, dac.sp |
 | offset null: step, range, steps, mid codes, output resistance, settling, supply (own) | 12.5 nA ±10%; ±31.5 u ±10%; 0.75-1.25 u; ±u/2 within u; >= 1 GOhm; <= 0.4 us; <= 1 uA | 12.44-12.49 nA; ±392-393 nA; 0.999-1.000 u; ±0.50 u; 2.5-4.2 GOhm; 0.10-0.18 us; 0.97 uA, met | schematic, null.sp |
 | comparator offset, resolution (own) | ±10 nA; right at ±8 nA | -0.5 to 0.5 nA; right, met (nominal devices; under mismatch it is listed) | schematic, cmp.sp |
 
 Under mismatch (mc_trim, the sign-off's 30 samples at ss_1v62_70C, extracted core): the untrimmed
 resistor at code 32 is 222 kOhm mean with 8.6 kOhm sigma (204.5-234.5 kOhm); its offset current at
-v = 0 has a sigma of 145 nA before the null and 104 nA after the null and the trim (about 21 mV at the
-terminals); R after trim is 200.0 kOhm mean with 2.0% sigma (192.1-209.4 kOhm); linearity 1.07% mean,
-2.42% worst. 13 samples end with a search at code 63 (SAT raised), 12 of them with R within ±4%.
+v = 0 has a sigma of 145 nA before the null and 99 nA after the null and the trim (about 20 mV at the
+terminals); R after trim is 200.0 kOhm mean with 2.1% sigma (191.2-209.4 kOhm); linearity 1.08% mean,
+2.44% worst. 13 samples end with a search at code 63 (SAT raised), 12 of them with R within ±4%. The
+model's 1000 draws (runs/model_yield.txt) give a yield of 0.909, R after trim 201.1 kOhm mean with 4.3
+kOhm sigma.
 
 The sign-off run ends SIGNOFF OPEN for far (everything that failed is on the pending list) and SIGNOFF
-PASS for far_core (DRC, LVS, the core's own linearity, faults F1 and F3). Faults F2 (a DAC weight slip,
-caught by dac_monotonic) and F4 (the decision's sense in search -, caught by sar_bench) are caught in
-far.toml.
+PASS for far_core (DRC, LVS, the core's own linearity, faults F1 and F3). Faults F2 (a DAC weight
+slip, caught by dac_monotonic and by the model's model_step_min), F4 (the decision's sense in
+search −, caught by sar_bench) and F5 (a crossed gate of the negative mode's switch with its enables
+exchanged, caught by neg_return) are caught in far.toml.
 
-The datasheet (second cut, with its curves and the core's layout) is `doc/datasheet.md`. What is not met or not
-built is listed, with its reason, in `signoff/pending`; the review findings
+The datasheet (its curves, the model, the negative mode and the core's layout) is `doc/datasheet.md`.
+What is not met or not built is listed, with its reason, in `signoff/pending`; the review findings
 and their runs are in `doc/design_review.rst`; design failures met on the way in `notes/failures.md`.
 
 ## Use
@@ -87,10 +101,13 @@ kit under `PDK_ROOT`; each installs the Python packages it needs):
     make trim     # the main job: the whole circuit powers up and trims itself at tt_1v80_27C
     make test     # the tests: pytest, then the sign-off run whole on signoff/far.toml and far_core.toml
 
+Records too long for CI are make targets whose results go to runs/: `make model-yield` (the trim's
+yield over 1000 model draws at ss_1v62_70C, about 10 minutes on two cores) and `make crossings`.
+
 `make trim` builds the search logic (`make cosim`: Verilator through ngspice's `vlnggen`) and the
 core's layout (`make layout`: Magic, into build/layout), and runs `signoff sim signoff/far.toml trim
 --corner tt_1v80_27C`; it prints the trimmed resistance (r_kohm), the code, the null's code, DONE's
-time and the supply current. `make test` takes about 40 minutes on 8 cores (the mismatch row's 30 samples take 30 of them).
+time and the supply current. `make test` takes about 45 minutes on 8 cores (the mismatch row's 30 samples take 30 of them).
 
 The project needs `signoff`, the sign-off tool installed on these machines: it runs the benches at the
 corners, with fixed-seed mismatch where a row asks, and holds each figure to the specification. Only a
@@ -104,19 +121,21 @@ pending list, and SIGNOFF FAIL that something failed that is not.
 | cells/ | one subcircuit a file: far_squarer, far_fgavg, far_sqrt, far_cpass, far_core, far_null, far_dac (written by tools/gen_far_dac.py), far_bias, far_cmp, far_tg, far_trimsw, far_top |
 | layout/ | far_core.tcl (the core in Magic from the kit's generators: common-centroid units, dummies, guard rings), Makefile.inc (`make layout`) |
 | rtl/ | far_sar.sv (the search), far_sar_cosim.sv (one input and one output vector for d_cosim), Makefile.inc |
-| benches/ | ngspice decks (trim, startup, core_dc, core_ac, core_alone, loops, noise, dac, cmp, null), the shared core rig and code search in benches/inc/, command benches mc_trim, model, sar_bench, sar_reset |
+| benches/ | ngspice decks (trim, startup, core_dc, core_ac, core_alone, loops, noise, dac, cmp, null, neg, neg_ac), the shared core rig and code search in benches/inc/, command benches mc_trim, model (model, model_err, model_dac, model_bend), noise_model, sar_bench, sar_reset |
 | meas/ | measurement code (fits, admittance, loop gain, noise, saturation margins, search emulation), tested in tests/ |
-| model/ | the model of the resistor's errors and noise (far_model.py), with parameters from block benches |
+| model/ | the model of the resistor's errors (far_model.py) and noise (far_noise.py), with parameters from block benches |
 | flow/ | the search logic through the kit's stock OpenROAD flow (sky130_fd_sc_hd), slow and fast corners |
-| tools/ | setup.sh (what the commands install), gen_far_dac.py (writes cells/far_dac.spice), crossings.toml and sweep.sh (`make crossings`), layout_png.py, plots.py |
+| tools/ | setup.sh (what the commands install), gen_far_dac.py (writes cells/far_dac.spice), crossings.toml and sweep.sh (`make crossings`), model_yield.py (`make model-yield`), layout_png.py, plots.py |
+| runs/ | records of the make targets too long for CI: crossings.txt, model_yield.txt (each written by its target) |
 | signoff/ | far.toml (benches, cells, own rows, faults), far_core.toml (the drawn core: DRC, LVS, core_alone on its extraction, faults F1 and F3), the locked limits files (equal copies), pending |
-| tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | pytest tests, test inputs in tests/cases/, planted faults F1-F5 in tests/faults/ |
 | doc/ | datasheet.md and its plots (img/, written by tools/plots.py), ports.md (block ports and the trim steering), design_review.rst (the review table) |
 | notes/ | failures.md |
 
 ## References
 
 - C. Popa, "Improved Linearity Active Resistor with Negative Equivalent Resistance", 2006: sections
-  II.B (five-transistor floating-gate equivalent), II.D (square root), II.E (current pass).
+  II.B (five-transistor floating-gate equivalent), II.D (square root), II.E (current pass), II.H
+  (negative equivalent resistance).
 - E. Zencir, "Even and Odd Order Distortion Analysis of Integrated Resistors" (title in translation),
   2022: the poly and diffusion resistors this IP replaces.

@@ -15,7 +15,7 @@ The core (squarer, square-root halves, current pass) is drawn in Magic from the 
 generators. Every figure on this page names the run that made it and whether the core in that run
 was the schematic, the extracted layout, or the model. Unless a row names another run, figures come
 from the sign-off run `signoff run signoff/far.toml` (and `signoff/far_core.toml` for the core alone)
-of @@RUN@@ in a fresh clone by `.ci/run`. The sign-off tool labels far.toml's rows "on the schematic"
+of 2026-12-25 on this revision, in a fresh clone by `.ci/run`. The sign-off tool labels far.toml's rows "on the schematic"
 because that configuration is of kind models; the decks of those runs include far_core's extraction,
 and this page names the extracted core wherever the deck used it. Corners are tt_1v80_27C,
 ss_1v62_0C, ss_1v62_70C and ff_1v98_0C.
@@ -82,7 +82,25 @@ EN falls. The resistance holds at the temperature where the trim ran.
 
 ### 3.3 Negative-resistance mode
 
-@@NEG_OPERATION@@
+With NEG high, once DONE is high, a reversing switch in far_trimsw joins XO to Y and YO to X, while
+the squarer's gates still sense X at XG and Y at YG. The current into X becomes −IXY, so the trimmed
+code gives R = −200 kOhm. The switch is four kit transmission gates in the force path only: the
+outputs are high-impedance current sources, so the gates' on-resistance costs headroom, not
+accuracy. The null's current swaps with the core's, so the offset left after the trim keeps its size
+and changes its sign with R. The mode changes the current pass's connection to the pins, not the
+current-pass stage itself as the reference design's variant does.
+
+The trim always runs in the positive mode: kit cells gate NEG with DONE and EN, and EN low returns
+the positive mode at once. The two pairs of gates break before they make (interlocked nor3b and
+and3b cells). NEG may change at any time after DONE, and the trim need not run again. The mode adds no
+standing current.
+
+The mode is meant for a positive resistor R_P in parallel, to cancel an amplifier's load or in a
+Deboo integrator, with a net resistance R_P·200k/(200k − R_P) that stays positive: R_P must stay below
+200 kOhm with room for the resistor's tolerance after trim (±3%) and for its drift with temperature
+after the trim, since R holds only at the temperature where the trim ran. A net negative resistance
+is not oscillatory but latches: the pins run to where R_P's line meets the core's current limit.
+The offset current after trim appears at the pins multiplied by the net resistance.
 
 ## 4 Electrical characteristics
 
@@ -90,7 +108,34 @@ The following table gives each figure's least, typical (tt_1v80_27C) and greates
 corners, its limit, the bench that made it and whether the core in it was the schematic, the
 extracted layout or the model.
 
-@@CHAR_TABLE@@
+| parameter | condition | min | typ | max | unit | limit | bench, source |
+|---|---|---|---|---|---|---|---|
+| R after trim | ±200 mV, best fit at the pins | 199.1 | 200.1 | 200.6 | kOhm | 194-206 | trim, extracted core |
+| R after trim, IBIAS 0.86 and 1.14 uA | ss_1v62_70C, ff_1v98_0C | 199.3 | | 200.8 | kOhm | 194-206 | trim, extracted core |
+| time from EN to DONE | CLK 1 MHz | 31.0 | 31.0 | 31.0 | us | ≤ 40 | trim, extracted core, logic co-simulated |
+| supply current after trim | v = 0 | 28.3 | 29.3 | 31.4 | uA | ≤ 30 at tt | trim, extracted core |
+| start-up of the bias | 10 us supply ramp, to 1% | 3.0 | 3.8 | 4.9 | us | ≤ 10 | startup, extracted core |
+| linearity | ±200 mV, code for 200 kOhm | 0.30 | 0.44 | 0.45 | % FS | ≤ 1 | core_dc, extracted core |
+| linearity of the core alone | ±200 mV, IO for 200 kOhm | 0.31 | 0.44 | 0.45 | % FS | ≤ 1 | core_alone (far_core.toml), extracted core |
+| linearity over ±300 mV (stretch) | code for 200 kOhm | 0.32 | 0.32 | 0.96 | % FS | ≤ 1 | core_dc, extracted core |
+| departure of \|Y\| up to 200 kHz | v = 0, ±150 mV | 0.021 | 0.023 | 0.027 | dB | ≤ 1 | core_ac, extracted core |
+| 1 dB frequency of \|Y\| | worst bias | 1.18 | 1.29 | 1.34 | MHz | | core_ac, extracted core |
+| phase margin on 1 pF | worst bias | 61.7 | 66.0 | 67.9 | deg | ≥ 60 | core_ac, extracted core |
+| phase margin of the local loops | followers, averagers | 63.2 | 65.2 | 65.7 | deg | ≥ 60 (own) | loops, schematic copy of the core |
+| least saturation margin in the core | v = 0, ±200 mV | 55.2 | 69.9 | 92.7 | mV | ≥ 50 (own) | core_dc, extracted core |
+| output current noise at 1 kHz | code static, .noise estimate | 10.6 | 12.2 | 16.0 | pA/rtHz | ≤ 1.5 at tt (stretch) | noise (tt), noise_model (corners), extracted core |
+| output current noise at 100 kHz | code static, .noise estimate | 3.21 | 3.58 | 4.56 | pA/rtHz | | noise_model, extracted core |
+| model's R against the transistors' | same code | 0.28 | 0.36 | 0.43 | % | ≤ 1 | model, model against extracted core |
+| model's noise against .noise | 1 kHz and 100 kHz, worse | 3.1 | 3.5 | 4.1 | % | ≤ 10 (own) | noise_model, model against extracted core |
+| model's offset against the transistors' | v = 0, codes 8, 32, 56 | 0.001 | 0.002 | 0.003 | nA | ≤ 5 (own) | model_err, model against extracted core |
+| model's smallest DAC step | 63 codes | 15.86 | 15.86 | 15.87 | nA | ≥ 8 (own) | model_dac, model of the schematic DAC |
+| DAC output at codes 0 and 63 | IBIAS 1.0 uA | 0.598, 1.589 | 0.601, 1.599 | 0.604, 1.604 | uA | 0.58-0.62, 1.55-1.65 (own) | dac, schematic |
+| DAC settling to a quarter step | worst code change | 0.057 | 0.062 | 0.072 | us | ≤ 0.4 (own) | dac, schematic |
+| null step u | IBIAS 1.0 uA | 12.44 | 12.48 | 12.49 | nA | 11.25-13.75 (own) | null, schematic |
+| null range | codes 0 and 63 | ±391.9 | ±393.0 | ±393.4 | nA | ±354-433 (own) | null, schematic |
+| null supply current | code 32, with its bias | 0.965 | 0.968 | 0.969 | uA | ≤ 1 (own) | null, schematic |
+| comparator offset | nominal devices | −0.5 | −0.5 | 0.5 | nA | ±10 (own) | cmp, schematic |
+| trim within ±4% with linearity < 2% | 30 mismatch samples, ss_1v62_70C | | 0.900 | | share | ≥ 0.966 | mc_trim, extracted core (listed in pending) |
 
 The stretch rows (noise, linearity over ±300 mV) are printed and gate nothing.
 
@@ -102,13 +147,50 @@ far_trimsw and far_cmp in one circuit): the null's table at v = 0, both searches
 null, and the comparator's thresholds from strobed transients, with meas/search.py emulating
 rtl/far_sar.sv. The following table summarises the samples.
 
-@@MC_TABLE@@
+| figure | mean | sigma | min | max |
+|---|---|---|---|---|
+| untrimmed R at code 32 (kOhm) | 222 | 8.6 | 204.5 | 234.5 |
+| untrimmed offset at v = 0, code 32 (nA) | −37 | 145 | −392 | 204 |
+| offset after the null, code 32 (nA) | 27 | 101 | −230 | 209 |
+| offset after trim at v = 0 (nA) | 22 | 99 | −232 | 186 |
+| R after trim (kOhm) | 200.0 | 4.2 | 191.2 | 209.4 |
+| linearity after trim (% FS) | 1.08 | 0.45 | 0.23 | 2.44 |
+| least saturation margin at ±200 mV (mV) | 86 | 6.7 | 66 | 96 |
 
-@@MC_TEXT@@
+27 of 30 samples trim within ±4% with a linearity under 2%, against the specification's 0.966
+(29 of 30), and the row is listed in `signoff/pending`. Sample 9 misses on linearity (2.44%), sample 18
+on R (+4.72%, search + ended at code 63) and sample 24 on R (−4.39%). The offset after trim is 99 nA
+sigma at X, about 20 mV at the terminals (5 uS), against the aim of 2 mV: the null reads YO, which
+both searches read, and does not see the X side's own copies and mirrors. In 13 samples one search
+ends at code 63 and SAT is raised, although R lies within ±4% in 12 of them: the slow hot corner trims
+near the top of the DAC's range. The histogram shows R after trim for the 30 samples, with the
+model's 1000 draws (below) scaled to 30.
 
 ![R after trim, 30 mismatch samples at ss_1v62_70C](img/mismatch_r.png)
 
-@@YIELD@@
+The trim's yield was also taken over 1000 draws of the model's parameters at ss_1v62_70C, a record
+too long for CI (`make model-yield`, tools/model_yield.py, written to runs/model_yield.txt on
+2026-12-25). Each block's parameters (the squarer's slope and offset, the DAC's weights, the
+square-root and current-pass gain, offset and bend at codes 8, 32 and 56 for each output, the null
+DAC's steps, the comparator's thresholds) are drawn from a normal distribution with the mean and
+covariance of 60 fixed-seed mismatch samples of their block benches (model_err, seeds 1-60); the
+blocks are drawn independently, and numpy's generator has the seed 20240601. Each draw is trimmed as
+far_sar trims: the null at code 32, both searches and their mean. The following table compares the
+model's draws with the transistors' samples.
+
+| figure | model, 1000 draws | transistors, 30 samples |
+|---|---|---|
+| share within ±4% with linearity < 2% | 0.909 (0.890-0.925 at 95%) | 0.900 |
+| misses on R, on linearity | 74, 19 | 2, 1 |
+| R after trim, mean and sigma (kOhm) | 201.1, 4.3 | 200.0, 4.2 |
+| linearity after trim, mean (% FS) | 0.94 | 1.08 |
+| untrimmed offset at X, code 32, sigma (nA) | 164 | 145 |
+| offset after trim at X, sigma (nA) | 119 | 99 |
+| a search at code 63 | 30% | 13 of 30 |
+
+Both miss the specification's 0.966 at this corner, and the two agree within the samples' spread
+(the record gives 0.52 for the chance of 27 or fewer of 30 at the model's yield). The model applied
+to its own 60 block samples passes 55 of them.
 
 ## 6 Noise
 
@@ -116,19 +198,136 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 this clocked circuit is an estimate from .noise with the code static, at the code that trims each
 corner. The output is the short-circuit current noise at X with Y at AC ground.
 
-@@NOISE@@
+The following table gives the noise at each corner from .noise of the core rig (far_core's
+extraction with far_dac and far_bias, the code for 200 kOhm applied) and from the model
+(model/far_noise.py), which sums each device group's share: the group's own drain current noise,
+from one unit at its operating point, times its weight on the output from the resistor's equations.
+
+| corner | code | .noise, 1 kHz | model, 1 kHz | .noise, 100 kHz | model, 100 kHz |
+|---|---|---|---|---|---|
+| tt_1v80_27C | 24 | 12.22 | 12.64 | 3.58 | 3.70 |
+| ss_1v62_0C | 27 | 12.60 | 13.10 | 3.50 | 3.63 |
+| ss_1v62_70C | 48 | 15.96 | 16.62 | 4.56 | 4.74 |
+| ff_1v98_0C | 10 | 10.64 | 10.97 | 3.21 | 3.30 |
+
+All figures are in pA/rtHz (noise_model; noise.sp gives the same 12.22 pA/rtHz at tt). A plain
+200 kOhm makes 0.29 pA/rtHz at 27 C. Flicker noise dominates at 1 kHz. The largest shares there are
+the T_O diodes of the two halves (nfet_01v8_lvt 1/5, about 9% each), whose noise reaches X with a
+weight of about 2 (half of T's gm over T_O's), then the Q mirror (MPQ, MPX), the level-shifting
+mirrors' outputs and T itself. At ss_1v62_70C the averagers' tails take 8.5% each, because the
+averager's two pairs run unbalanced and a tail's noise no longer cancels. The stretch aim of 1.5
+pA/rtHz at 1 kHz is missed by a factor of 8.
 
 ## 7 The model
 
-@@MODEL@@
+The model (model/far_model.py) takes every parameter from a block bench at the same corner, so a
+change in a block moves the model. Records too long for CI use it: the 1000-draw yield of section 5
+is one.
+
+### 7.1 Resistance
+
+R(code) = 1/(a_sc·g_s·(sqrt(IO_A) + sqrt(IO_B))). The squarer's slope g_s comes from the squarer's
+block bench, IO(code) from the DAC's (a fixed part, six bit weights and the half step for each
+output), and a_sc, the square-root cells' and current pass's gain, from far_core with its squarer cut
+out and fed the squarer's currents. At the code for 200 kOhm the model lies 0.28-0.43% from the core
+rig (model bench, row model_agreement, limit 1%). A DAC weight that slips moves the model's smallest
+DAC step: fault F2 takes it from 15.86 nA to about 0.02 nA, and row model_step_min (at least 8 nA)
+fails at every corner.
+
+### 7.2 Errors
+
+The model_err bench adds the errors at v = 0: the offset of the square-root and current-pass blocks
+at codes 8, 32 and 56 for each output, the null DAC's code to current (code 0, each bit alone) and the
+comparator's thresholds, each from its block. The following table compares the model's offset with
+the core rig's, and gives the null's step, the residual after an emulated null at code 32 and the
+model's own trim, with nominal devices.
+
+| figure | tt_1v80_27C | ss_1v62_0C | ss_1v62_70C | ff_1v98_0C |
+|---|---|---|---|---|
+| offset at X at codes 8 / 32 / 56, core rig (nA) | 0.72 / 1.03 / 1.43 | 1.79 / 2.45 / 3.31 | 1.13 / 1.61 / 2.26 | 0.17 / 0.30 / 0.46 |
+| the same from the model (nA) | 0.72 / 1.03 / 1.43 | 1.79 / 2.45 / 3.32 | 1.13 / 1.61 / 2.26 | 0.17 / 0.30 / 0.46 |
+| null step u, model's block (nA) | 11.91 | 11.71 | 11.88 | 11.98 |
+| null code found at code 32 | 31 | 31 | 31 | 31 |
+| residual after the null at codes 8 / 32 / 56 (nA) | 6.6 / 6.9 / 7.3 | 7.6 / 8.3 / 9.1 | 7.0 / 7.5 / 8.2 | 6.1 / 6.2 / 6.4 |
+| model's trim: code, R (kOhm), linearity (% FS) | 25, 199.85, 0.45 | 27, 200.05, 0.33 | 49, 200.23, 0.42 | 11, 198.85, 0.43 |
+
+The residual is about half a null step, the null's resolution, and grows with the code by 0.01-0.03
+nA a code. The model's trim lands on the code that trim.sp finds at each corner. The null's step in
+this block bench (11.7-12.0 nA) is taken with its bias from far_bias, as in far_top; null.sp, which
+feeds 100 nA from a bench mirror, gives 12.44-12.49 nA.
+
+### 7.3 Bend under mismatch
+
+The model_bend bench steps the threshold of each core device on the schematic cells at the code for
+200 kOhm and reads the change of the even-order term at ±200 mV; times each device's threshold sigma
+from the kit's mismatch coefficient, the terms sum by source. The following table gives each
+source's one-sigma term in % of full scale (the largest deviation from the best-fit line is 2/3 of
+it).
+
+| source | tt_1v80_27C | ss_1v62_0C | ss_1v62_70C | ff_1v98_0C |
+|---|---|---|---|---|
+| averager tails | 0.58 | 0.81 | 0.83 | 0.42 |
+| level-shifting PMOS mirror (PI, PO) | 0.64 | 0.80 | 0.47 | 0.79 |
+| averager PMOS mirror | 0.32 | 0.43 | 0.46 | 0.25 |
+| averager pairs | 0.29 | 0.32 | 0.20 | 0.37 |
+| current-pass copies | 0.22 | 0.23 | 0.16 | 0.27 |
+| current-pass PMOS mirrors | 0.19 | 0.21 | 0.15 | 0.24 |
+| T_O diodes | 0.18 | 0.19 | 0.11 | 0.24 |
+| T | 0.14 | 0.15 | 0.10 | 0.18 |
+| squarer pair | 0.04 | 0.03 | 0.04 | 0.04 |
+| all (root sum of squares) | 1.03 | 1.32 | 1.11 | 1.11 |
+
+At the mismatch row's corner the averagers' tails lead, then the level shift and the averager's
+mirror. The one-sigma linearity the sum predicts there, 0.74% of full scale, compares with 1.08% mean
+and 0.45% sigma in the transistor samples (section 5), where the nominal bend adds to it. The
+schematic's nominal bend equals the extracted core's to 1e-7% (row model_bend_base).
 
 ## 8 Negative-resistance mode
 
-@@NEG@@
+The negative mode's bench trims far_top with NEG high from power-up, reads −R from a ±200 mV
+staircase at the pins (behind 1 kOhm and 1 nF, as trim.sp does), then drops NEG and reads the
+positive R again (neg.sp: the whole far_top, extracted core, logic co-simulated). Its loop is read on
+a static rig of far_top's analog blocks at the code for 200 kOhm, beside 133 kOhm of kit poly
+(res_high_po, 380 squares) that nets about +400 kOhm, with 1 pF at one terminal (neg_ac.sp, extracted
+core). The following table gives the figures at each corner.
+
+| figure | tt_1v80_27C | ss_1v62_0C | ss_1v62_70C | ff_1v98_0C | limit |
+|---|---|---|---|---|---|
+| code, trimmed with NEG high | 25 | 27 | 49 | 11 | |
+| R with NEG high (kOhm) | −200.82 | −201.09 | −201.35 | −199.77 | |
+| −R / 200 kOhm − 1 (%) | 0.41 | 0.55 | 0.67 | −0.11 | ±3 (own) |
+| linearity over ±200 mV (% FS) | 0.47 | 0.59 | 0.56 | 0.43 | ≤ 1 (own) |
+| offset current of the −R fit (nA) | 1.95 | 3.63 | 4.01 | 0.64 | |
+| R after NEG falls (kOhm) | 199.93 | 200.18 | 200.36 | 198.94 | |
+| its error (%) | −0.03 | 0.09 | 0.18 | −0.53 | ±3 (own) |
+| supply current with NEG high (uA) | 29.29 | 28.35 | 31.36 | 28.26 | |
+| gap between the pairs, NEG falling / rising (ns) | 1.62 / 0.68 | 3.15 / 1.38 | 2.60 / 1.15 | 1.14 / 0.49 | |
+| net resistance beside 133 kOhm of poly (kOhm) | 386 | 515 | 585 | 271 | |
+| phase margin of the net load on 1 pF (deg) | 149.2 | 151.4 | 149.9 | 142.0 | ≥ 60 (own) |
+| step through 1 MOhm: settling to 2% (us) | 2.62 | 3.24 | 3.76 | 1.90 | |
+| overshoot of that step (%) | 0.0001 | 0.003 | 0.010 | 0.008 | |
+
+The net resistance's spread follows the poly's corners. The phase margin is defined as for the
+positive mode (90 deg plus the phase of the net admittance where its magnitude equals 2π·f·1 pF);
+the net load's conductance is smallest at low frequency and rises with frequency at every corner and
+bias. Every positive row runs with the reversing switch present and NEG low; its off gates add
+about 75 fF at each of X, Y, XO and YO.
 
 ## 9 Search logic
 
-@@LOGIC@@
+The search logic (rtl/far_sar.sv) passes its self-checking Verilator bench around a comparator
+model (sar_bench: 3680 trims over four seeds, no failure) and the Icarus reset test (sar_reset: 139
+output checks after EN falls and after its release, no unknown output). The kit's stock OpenROAD
+flow (sky130_fd_sc_hd, flow/run.sh) places and routes it with no violation, and the routed block is
+timed at the slow and fast corners with a 5% derate. The following table gives the flow's figures
+(sar_flow).
+
+| figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
+|---|---|---|
+| cells (flops), area without taps | 241 (36), 2286 um² | same layout |
+| worst setup slack | 97.67 ns | 99.13 ns |
+| worst hold slack | 0.63 ns | 0.16 ns |
+| violations: router DRC, GDS DRC, antenna, unrouted | 0 | 0 |
 
 ## 10 The drawn core
 
@@ -154,4 +353,36 @@ about 10 MHz the admittance is the pins' own capacitance, not the resistor.
 
 ## 12 Verification
 
-@@BENCHES@@
+The benches below make every figure on this page. Decks run under `signoff sim` or `signoff run`;
+command benches are Python scripts that write and run their own decks under the sign-off's header.
+
+| bench | what runs | main figures |
+|---|---|---|
+| trim | benches/trim.sp: far_top from a supply ramp, the search co-simulated (Verilator through d_cosim), then a ±200 mV staircase at the pins behind 1 kOhm and 1 nF | r_kohm, code, null_code, done_us, idd_ua, sat, settle_mv |
+| startup | benches/startup.sp: the bias from a 10 us supply ramp | startup time to 1% |
+| core_dc | benches/core_dc.sp: the core rig (far_core, far_dac, far_bias) at the code for 200 kOhm, ±200 and ±300 mV sweeps | r_kohm, nonlin_pct, nonlin300_pct, sat_min_mv, supply by block |
+| core_ac | benches/core_ac.sp: the core rig's admittance at v = 0 and ±150 mV | y_dev_db, pm_deg, f1db_khz |
+| core_alone | benches/core_alone.sp (far_core.toml): the extracted core with ideal IO for 200 kOhm | r_kohm, nonlin_pct |
+| loops | benches/loops.sp: each local loop of a probed copy of the core, broken by a double-injection probe | loop_pm_deg, loop_gm_db |
+| noise | benches/noise.sp: .noise of the core rig, code static | in_pa_rthz (1 kHz), in_thermal_pa_rthz (100 kHz) |
+| noise_model | benches/noise_model/run.py: the core rig's operating point, each device group's own noise at its bias, then model/far_noise.py | model_in_1k_pa, model_in_100k_pa, noise_err_pct |
+| model | benches/model/run.py: squarer, DAC and square-root blocks into the model, against the core rig | r_err_pct, model_code |
+| model_err | benches/model/err.py: the blocks' error parameters, the offset against the code, the null's residual, the model's own trim | off_cN_na, resid_cN_na, null_u_na, cmp_th_*_na |
+| model_dac | benches/model/dac_step.py: the DAC block read into the model | step_min_na |
+| model_bend | benches/model/bend.py: each source's share of the bend, by threshold steps | bend by source, % FS |
+| mc_trim | benches/mc_trim/run.py: one mismatch sample of the whole trim path (30 samples at ss_1v62_70C) | pass, r_kohm, err_pct, nonlin_pct, offsets |
+| neg | benches/neg.sp: far_top trimming with NEG high, a −R staircase, NEG low and a +R staircase | neg_err_pct, neg_nonlin_pct, pos_err_pct, bbm_*_ns, neg_idd_ua |
+| neg_ac | benches/neg_ac.sp: a static rig of far_top's analog blocks beside 133 kOhm of kit poly, admittance and a step | neg_pm_deg, neg_net_kohm, step_settle_us |
+| dac, cmp, null | block benches of far_dac, far_cmp, far_null | range, steps, settling, offset, output resistance |
+| sar_bench, sar_reset, sar_flow | the search logic: Verilator bench, Icarus reset test, the kit's OpenROAD flow | failures, unknown outputs, violations, slack |
+
+Five planted faults are [[fault]] entries, each a patch in tests/faults/ that the sign-off applies to
+a copy of the tree. The table lists them and the rows that catch them.
+
+| fault | slip | caught by |
+|---|---|---|
+| F1 | T drawn as 3 units for 4, in the layout script and the schematic alike, so LVS still matches | far_core.toml: the core's linearity row |
+| F2 | a DAC weight slip: bit 5 drawn with 31 units | dac_monotonic, and the model's row model_step_min |
+| F3 | one unit of the squarer's M_SA wired as M_SB in the layout | far_core.toml: LVS |
+| F4 | the decision's sense in search − | sar_bench |
+| F5 | one crossed gate of the reversing switch with its enable and complement exchanged | neg_return |

@@ -255,3 +255,19 @@ Each failure met while designing, with its cause and fix. Runs are schematic unl
   `@`). Fix: model_bend writes its decks directly.
 - **The yield histogram counted a value twice:** numpy closes its last bin on the right, so a value
   at the top edge fell in the last bin and in "above". Fix: half-open bins counted by hand.
+- **The first −R staircase read 2.5% nonlinear at tt:** the 200 mV first jump had not decayed
+  through the pins' 1 kOhm and 1 nF by the 1.9 us reading, and in the negative mode the core's lag
+  adds to the pins' capacitance, so one point carried 36 nA of capacitive current (a DC sweep on the
+  rig gave 0.44%). Fix: the first step lasts 4 us, so all nine points carry the same capacitive
+  current, which only moves the offset.
+- **The negative mode's step did not settle at ss_1v62_70C:** the poly's high corner nets 585 kOhm,
+  about 0.85 us with 2.3 pF at X. Fix: the step runs 8.5 us.
+- **The negative bench took 2.6 times trim.sp:** its static rig for .ac idled beside far_top through
+  the long transient (an `.if` to leave it out fails on the kit's forward-referenced parameters).
+  Fix: the rig is its own bench, neg_ac.sp, at the code it bisects itself.
+- **Fault F5 was not counted as caught** at ff_1v98_0C: the shorted pins rose under 2 mV a step and
+  the staircase check refused them, so neg_return had no value there. Fix: the check refuses only a
+  step that does not rise (a stale .meas repeats its value exactly); a short is a figure, −99.96%.
+- **noise_model's figures were refused by the sign-off:** the bench ran on the schematic cells and
+  never read the netlist it was given. Fix: the code and the .noise reference come from the
+  signed-off netlist, the device groups' operating points from the schematic cells at that code.
