@@ -275,13 +275,15 @@ and benches/neg_ac.sp (a static rig of far_top's analog blocks, extracted core) 
      - not a fault of this design: in trim the pins are cut from the core and the bench levels drive
        only the squarer's gates (doc/ports.md section 2); neg.sp trims with 1 nF on each pin and
        NEG high from power-up
-     - not a fault. neg.sp: the trim with NEG high from power-up ends at the same codes as trim.sp (25, 27, 49, 11) and R = −199.8 to −201.4 kOhm
+     - not a fault. neg.sp: the trim with NEG high from power-up ends at the same codes as trim.sp (25,
+       27, 49, 11) and R = −199.8 to −201.4 kOhm
    * - R22
      - stability with the parallel resistor: stable on any capacitance while the net resistance is
        positive; a net negative resistance latches at the core's current limit
      - row ``neg_stability`` (neg_ac.sp: 133 kOhm of kit poly beside the resistor, 1 pF, phase
        margin of the net admittance at v = 0 and ±150 mV) and neg_ac's step through 1 MOhm
-     - 142.0-151.4 deg at the four corners (net 271-585 kOhm with the poly's corners); the step settles to 2% in 1.9-3.8 us with no overshoot to speak of (under 0.01%)
+     - 142.0-151.4 deg at the four corners (net 271-585 kOhm with the poly's corners); the step settles
+       to 2% in 1.9-3.8 us with no overshoot to speak of (under 0.01%)
    * - R23
      - the resistance drifts with temperature after the trim, so the parallel resistor needs room
      - not built: R holds at the temperature where the trim ran (the specification's condition); the
@@ -291,7 +293,8 @@ and benches/neg_ac.sp (a static rig of far_top's analog blocks, extracted core) 
      - the best-fit linearity row hides the incremental conductance that a net resistance depends on
      - row ``neg_linearity`` (largest deviation from the line over ±200 mV, neg.sp); an incremental
        conductance row is not built
-     - 0.43-0.59% of full scale in the negative mode (limit 1%); the incremental conductance is not measured (open: no row)
+     - 0.43-0.59% of full scale in the negative mode (limit 1%); the incremental conductance is not
+       measured: open, listed in pending (``neg_incremental_conductance``)
    * - R25
      - the reversing switch could short X to Y while NEG changes
      - interlocked kit gates (nor3b, and3b) make the pairs break before they make; neg.sp measures
@@ -300,31 +303,39 @@ and benches/neg_ac.sp (a static rig of far_top's analog blocks, extracted core) 
    * - R26
      - charge injection at each swap
      - not measured on its own; neg.sp's staircases run after both edges and read R within the rows
-     - no figure; the gates' charge is taken on 1 nF filter capacitors in use
+     - no figure: open, listed in pending (``neg_swap_step``)
    * - R27
      - the gates' on-resistance in the force path (up to about 8 kOhm at 1.0 V, ss_1v62_0C)
      - the squarer's gates sense the pins through their own gates, which carry no current; row
        ``neg_r`` and ``neg_return`` compare R in both modes at every corner
-     - −R within −0.11% to +0.67% of 200 kOhm and R after NEG falls within −0.53% to +0.18%: the drop costs no accuracy
+     - −R within −0.11% to +0.67% of 200 kOhm and R after NEG falls within −0.53% to +0.18%: the drop
+       costs no accuracy
    * - R28
      - the added gates load X, Y, XO and YO in the positive mode
      - far_tg off adds about 75 fF at each end (tt); every positive row runs with the gates present
        (trim, startup); neg_ac prints the positive mode's margin on the rig with the gates present
-     - every positive row met in the same sign-off run (trim 199.1-200.6 kOhm, supply 29.3 uA at tt, as before the gates); the locked stability row runs on the core rig without far_trimsw (61.7 deg at ss_1v62_70C), and neg_ac's positive-mode margin with the gates present is 89.6-92.8 deg by the same definition
+     - every positive row met in the same sign-off run (trim 199.1-200.6 kOhm, supply 29.3 uA at tt, as
+       before the gates); the locked stability row runs on the core rig without far_trimsw (61.7 deg at
+       ss_1v62_70C), and neg_ac's positive-mode margin with the gates present is 89.6-92.8 deg by the
+       same definition
    * - R29
      - the offset after trim is multiplied by the net resistance
      - neg.sp prints the offset current of the negative fit (neg_offset_na); the datasheet states it
        at the pins for a given net resistance
-     - neg_offset_na 0.6-4.0 nA with nominal devices; under mismatch the offset after trim is 99 nA sigma (mc_trim, positive mode), which a net 400 kOhm turns into about 40 mV at the pins
+     - neg_offset_na 0.6-4.0 nA with nominal devices; under mismatch the offset after trim is 99 nA
+       sigma (mc_trim, positive mode), which a net 400 kOhm turns into about 40 mV at the pins
    * - R30
      - NEG with SAT raised could leave a net negative resistance; the mode's gating escapes the logic
        bench
      - not changed: SAT is raised in samples whose R lies within ±4% (mc_trim), so the mode is not
        cut by SAT; the user reads SAT. The gating is in kit cells and tested by neg.sp (NEG high from
        power-up, low at 67 us, high at 89 us) and by the planted fault F5
-     - neg.sp at the four corners: the trim runs positive with NEG high; F5 (one crossed gate with its enables exchanged) fails neg_return (R about 0.08-0.4 kOhm after NEG falls) at every corner
+     - neg.sp at the four corners: the trim runs positive with NEG high; F5 (one crossed gate with its
+       enables exchanged) fails neg_return at every corner (R 0.08-10.7 kOhm after NEG falls, X and Y
+       shorted through the gates)
    * - R31
      - every row ran in the positive mode only; the mode's supply
      - own rows ``neg_r``, ``neg_linearity``, ``neg_stability``, ``neg_return``; neg.sp prints the
        supply current in the negative mode (neg_idd_ua)
-     - all four own rows met at the four corners; supply with NEG high 28.3-31.4 uA, the same as the positive mode's at each corner (29.29 against 29.28 uA at tt)
+     - all four own rows met at the four corners; supply with NEG high 28.3-31.4 uA, the same as the
+       positive mode's at each corner (29.29 against 29.28 uA at tt)

@@ -15,8 +15,8 @@ The core (squarer, square-root halves, current pass) is drawn in Magic from the 
 generators. Every figure on this page names the run that made it and whether the core in that run
 was the schematic, the extracted layout, or the model. Unless a row names another run, figures come
 from the sign-off run `signoff run signoff/far.toml` (and `signoff/far_core.toml` for the core alone)
-of 2026-12-25 on this revision, in a fresh clone by `.ci/run`. The sign-off tool labels far.toml's rows "on the schematic"
-because that configuration is of kind models; the decks of those runs include far_core's extraction,
+of 2026-12-25 on this revision, in a fresh clone by `.ci/run`. The sign-off tool labels far.toml's
+rows "on the schematic" because that configuration is of kind models; the decks of those runs include far_core's extraction,
 and this page names the extracted core wherever the deck used it. Corners are tt_1v80_27C,
 ss_1v62_0C, ss_1v62_70C and ff_1v98_0C.
 
@@ -56,10 +56,9 @@ correction current (31.5 − NULL)·u at XO and YO, u = IBIAS/80.
 ### 3.2 Power-up trim
 
 During trim (EN high, DONE low) the pins are cut from the core: the bench levels drive only the
-squarer's gates, so the filter around X and Y may stay connected (trim.sp carries 1 nF on each pin,
-and the negative mode's bench a resistor across them). The search runs on a 1 MHz CLK. EN low resets
-every flop asynchronously (CODE = NULL = 100000, DONE = SAT = 0). EN is released through two flops on
-the ungated CLK, then the steps below follow. Each of the three searches takes one cycle a bit, MSB
+squarer's gates, so the filter around X and Y may stay connected (trim.sp carries 1 nF on each pin).
+The search runs on a 1 MHz CLK. EN low resets every flop asynchronously (CODE = NULL = 100000, DONE =
+SAT = 0). EN is released through two flops on the ungated CLK, then the steps below follow. Each of the three searches takes one cycle a bit, MSB
 first: the trial code is set at a rising CLK edge, the comparator's latch evaluates at the falling
 edge 0.5 us later, and the decision is read at the next rising edge.
 
