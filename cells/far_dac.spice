@@ -5,14 +5,15 @@
 .subckt far_dac D0 D1 D2 D3 D4 D5 DH IB IO_A IO_B VDD VSS
 
 * ---- input diode -------------------------------------------------------------
-* 63 units in one device; its gate is the unfiltered IB, so the diode loop holds no RC
-XMD   AD  IB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 63 units in one device (mult: 63 units' area against mismatch); its gate is the unfiltered IB, so
+* the diode loop holds no RC
+XMD   AD  IB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascoded like the units, so its VSD equals theirs
-XMDC  IB  VCF AD  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDC  IB  VCF AD  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- cascode bias: units' VSD = VSG(MPC) - VSG(cascode), ~0.25 V -------------
 * 32-unit copy of the diode, 0.5 uA
-XMPB  NB  IB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB  NB  IB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS diode and its 1:1 copy, 0.5 uA into MPC
 XMNB  NB  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB2 VCD NB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -105,7 +106,7 @@ XUFA34 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XUFA35 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFA36 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFA37 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCFA  IO_A VCF SFA VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=38 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCFA  IO_A VCF SFA VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=38 mult=38 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 0: 1 unit
 XUA0_00 SA0 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -116,7 +117,7 @@ XSDA0 VSS  GD0 NA0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * bit 1: 2 units
 XUA1_00 SA1 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA1_01 SA1 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCA1  NA1 VCF SA1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCA1  NA1 VCF SA1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSOA1 IO_A GO1 NA1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSDA1 VSS  GD1 NA1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -125,7 +126,7 @@ XUA2_00 SA2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUA2_01 SA2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA2_02 SA2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA2_03 SA2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCA2  NA2 VCF SA2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCA2  NA2 VCF SA2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSOA2 IO_A GO2 NA2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSDA2 VSS  GD2 NA2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -138,7 +139,7 @@ XUA3_04 SA3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUA3_05 SA3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA3_06 SA3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA3_07 SA3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCA3  NA3 VCF SA3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCA3  NA3 VCF SA3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSOA3 IO_A GO3 NA3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSDA3 VSS  GD3 NA3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -159,7 +160,7 @@ XUA4_12 SA4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUA4_13 SA4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA4_14 SA4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA4_15 SA4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCA4  NA4 VCF SA4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCA4  NA4 VCF SA4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSOA4 IO_A GO4 NA4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSDA4 VSS  GD4 NA4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -196,7 +197,7 @@ XUA5_28 SA5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUA5_29 SA5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA5_30 SA5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUA5_31 SA5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCA5  NA5 VCF SA5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCA5  NA5 VCF SA5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSOA5 IO_A GO5 NA5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSDA5 VSS  GD5 NA5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -248,7 +249,7 @@ XUFB34 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 p
 XUFB35 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFB36 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFB37 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCFB  IO_B VCF SFB VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=38 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCFB  IO_B VCF SFB VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=38 mult=38 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 0: 1 unit
 XUB0_00 SB0 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -259,7 +260,7 @@ XSDB0 VSS  GD0 NB0 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * bit 1: 2 units
 XUB1_00 SB1 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB1_01 SB1 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCB1  NB1 VCF SB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCB1  NB1 VCF SB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSOB1 IO_B GO1 NB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSDB1 VSS  GD1 NB1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -268,7 +269,7 @@ XUB2_00 SB2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUB2_01 SB2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB2_02 SB2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB2_03 SB2 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCB2  NB2 VCF SB2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCB2  NB2 VCF SB2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSOB2 IO_B GO2 NB2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSDB2 VSS  GD2 NB2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -281,7 +282,7 @@ XUB3_04 SB3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUB3_05 SB3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB3_06 SB3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB3_07 SB3 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCB3  NB3 VCF SB3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCB3  NB3 VCF SB3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSOB3 IO_B GO3 NB3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSDB3 VSS  GD3 NB3 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -302,7 +303,7 @@ XUB4_12 SB4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUB4_13 SB4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB4_14 SB4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB4_15 SB4 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCB4  NB4 VCF SB4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCB4  NB4 VCF SB4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSOB4 IO_B GO4 NB4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSDB4 VSS  GD4 NB4 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -339,7 +340,7 @@ XUB5_28 SB5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XUB5_29 SB5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB5_30 SB5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUB5_31 SB5 VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCB5  NB5 VCF SB5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCB5  NB5 VCF SB5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSOB5 IO_B GO5 NB5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSDB5 VSS  GD5 NB5 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -2,7 +2,8 @@
 # gen_far_dac.py             writes the far_dac cell
 # ============================================================================
 """Writes cells/far_dac.spice from the project's root (make dac-cell). Every unit source is a
-separate instance, so each draws its own mismatch; the committed cell must equal this output."""
+separate instance, so each draws its own mismatch; a device of m units carries mult = m, so it draws
+the mismatch of m units' area. The committed cell must equal this output."""
 
 CELL = "cells/far_dac.spice"
 BITS = [0, 1, 2, 3, 4, 5, "H"]
@@ -26,13 +27,14 @@ HEAD = f"""* ===================================================================
 * Written by tools/gen_far_dac.py: edit the script, not this file.
 .subckt far_dac D0 D1 D2 D3 D4 D5 DH IB IO_A IO_B VDD VSS
 {rule("input diode")}
-* 63 units in one device; its gate is the unfiltered IB, so the diode loop holds no RC
-XMD   AD  IB  VDD VDD {PFET} w=1 l=4 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 63 units in one device (mult: 63 units' area against mismatch); its gate is the unfiltered IB, so
+* the diode loop holds no RC
+XMD   AD  IB  VDD VDD {PFET} w=1 l=4 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascoded like the units, so its VSD equals theirs
-XMDC  IB  VCF AD  VDD {PFET} w=1 l=1 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDC  IB  VCF AD  VDD {PFET} w=1 l=1 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
 {rule("cascode bias: units' VSD = VSG(MPC) - VSG(cascode), ~0.25 V")}
 * 32-unit copy of the diode, 0.5 uA
-XMPB  NB  IB  VDD VDD {PFET} w=1 l=4 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB  NB  IB  VDD VDD {PFET} w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS diode and its 1:1 copy, 0.5 uA into MPC
 XMNB  NB  NB  VSS VSS {NFET} w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB2 VCD NB  VSS VSS {NFET} w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -68,7 +70,7 @@ for o in "AB":
     add("* cascodes W/L 1/1 a unit: one density, so every unit sees the same VSD")
     for i in range(FIXED_UNITS):
         add(f"XUF{o}{i:02d} SF{o} VGF VDD VDD {PFET} {UNIT}")
-    add(f"XCF{o}  IO_{o} VCF SF{o} VDD {PFET} w=1 l=1 m={FIXED_UNITS} ad=0.29 as=0.29 pd=2.58 ps=2.58")
+    add(f"XCF{o}  IO_{o} VCF SF{o} VDD {PFET} w=1 l=1 m={FIXED_UNITS} mult={FIXED_UNITS} ad=0.29 as=0.29 pd=2.58 ps=2.58")
     for k in BITS:
         if k == "H":
             units = 1
@@ -80,7 +82,7 @@ for o in "AB":
             add(f"\n* bit {k}: {units} unit{'s' if units > 1 else ''}")
             for i in range(units):
                 add(f"XU{o}{k}_{i:02d} S{o}{k} VGF VDD VDD {PFET} {UNIT}")
-        copies = f" m={units}" if units > 1 else ""
+        copies = f" m={units} mult={units}" if units > 1 else ""
         add(f"XC{o}{k}  N{o}{k} VCF S{o}{k} VDD {PFET} w=1 l=1{copies} ad=0.29 as=0.29 pd=2.58 ps=2.58")
         add(f"XSO{o}{k} IO_{o} GO{k} N{o}{k} VDD {PFET} {SWITCH}")
         add(f"XSD{o}{k} VSS  GD{k} N{o}{k} VDD {PFET} {SWITCH}")
