@@ -7,12 +7,14 @@
 #   make layout   far_core's layout from its Magic script (build/layout/far_core.gds)
 #   make crossings   longer sweeps, outside CI; their results, failures too, go to runs/
 #   make plots       the datasheet's plots (doc/img) from the last sign-off run
-#   make model-yield the trim's yield over 1000 model draws at ss_1v62_70C (runs/model_yield.txt)
+#   make model-yield the trim's yield over 1000 model draws at ss_1v62_70C and ff_1v98_0C (runs/)
+#   make lever-table the trim's levers under mismatch, costed (runs/lever_table.txt)
 SHELL := /bin/bash
 .DEFAULT_GOAL := help
 PYTHON ?= python3
 
-.PHONY: help setup trim test pytest signoff dac-cell check-generated crossings plots model-yield
+.PHONY: help setup trim test pytest signoff dac-cell check-generated crossings plots model-yield \
+        lever-table
 
 help:
 	@sed -n 's/^#   //p' Makefile
@@ -47,10 +49,15 @@ check-generated:
 crossings: setup cosim layout
 	sh tools/sweep.sh crossings
 
-# block samples of the model's parameters, then 1000 draws trimmed by the model (about 15 minutes
-# on two cores); the record, misses too, goes to runs/model_yield.txt
+# block samples of the model's parameters at each corner, then 1000 draws trimmed by the model (about
+# 15 minutes a corner on two cores); the records, misses too, go to runs/model_yield_CORNER.txt
 model-yield: setup layout
 	$(PYTHON) tools/model_yield.py
+
+# budgets by device, each lever's phase and supply, and the model's yield for each change, from the
+# samples of make model-yield (about 15 minutes); the record goes to runs/lever_table.txt
+lever-table: setup layout
+	$(PYTHON) tools/lever_table.py
 
 # the datasheet's plots, from build/signoff/far/spec (run `make signoff` first); matplotlib only here
 plots:

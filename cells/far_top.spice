@@ -14,7 +14,7 @@ XBNG  NEG   VSS VSS VDD VDD NEGI sky130_fd_sc_hd__buf_1
 
 * ---- search logic ----------------------------------------------------------------
 * one input and one output vector, because Verilator orders ports by itself
-* din = {cmp, en, clk}; dout = {null_code[5:0], nulling, cmp_en, ph, trim, sat, done, code[5:0]}
+* din = {cmp, en, clk}; dout = {null_dac[5:0], nulling, cmp_en, ph, trim, sat, done, code[5:0]}
 .model far_abr adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=0.5n fall_delay=0.5n
 .model far_dbr dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.5n t_fall=0.5n
 AIN [CMPI ENI CKI] [cmp_d en_d clk_d] far_abr

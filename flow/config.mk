@@ -20,11 +20,11 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# 36 flops and about 190 gates (2060 um2 after synthesis, 2370 um2 with the tree, the repair
-# buffers and the taps): a 76 x 76 um die, core inset 5 um, is 54% full and leaves room for
-# the 21 pins and three straps each way of the stock met4/met5 grid (27 um pitch)
-export DIE_AREA  = 0 0 76 76
-export CORE_AREA = 5 5 71 71
+# 36 flops, about 190 gates of sequence and about 250 of the null's rescale table and multiplier
+# (3930 um2 after synthesis): a 100 x 100 um die, core inset 5 um, is about 50% full and leaves
+# room for the 21 pins and four straps each way of the stock met4/met5 grid (27 um pitch)
+export DIE_AREA  = 0 0 100 100
+export CORE_AREA = 5 5 95 95
 export PLACE_DENSITY = 0.60
 
 # Hold margin over the 5% early derate, so fast-corner hold is not left at a few ps

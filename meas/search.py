@@ -179,3 +179,22 @@ def load_table(path: Union[str, Path]) -> list[float]:
     if missing:
         raise ValueError(f"{path}: codes missing: {missing[:8]}{' ...' if len(missing) > 8 else ''}")
     return [table[c] for c in range(NCODES)]
+
+
+# ---- the null rescaled for the code --------------------------------------------
+
+def null_scale_table() -> list[int]:
+    """far_sar's table: round(128 f(code)), f = sqrt(IO(code)/IO(32)) = sqrt((38 + code)/70)."""
+    return [math.floor(128.0 * math.sqrt((38 + c) / 70) + 0.5) for c in range(NCODES)]
+
+
+NULL_SCALE = null_scale_table()
+
+
+def null_rescaled(n: int, code: int) -> int:
+    """The null DAC's code at a resistor code, as far_sar sets it: N' = 31.5 + (N - 31.5) f(code),
+    i.e. floor((8192 + (2N - 63) round(128 f))/256), held in 0..63. N' = N at code 32."""
+    _check_code(n, "null code")
+    _check_code(code)
+    t = (8192 + (2 * n - 63) * NULL_SCALE[code]) // 256
+    return min(max(t, 0), CODE_MAX)

@@ -40,7 +40,7 @@ from typing import Mapping, Sequence
 import numpy as np
 
 from meas.fit import MeasureError, line_fit
-from meas.search import null_search, search_diff
+from meas.search import null_rescaled, null_search, search_diff
 
 BITS = 6
 CODE_MAX = (1 << BITS) - 1
@@ -484,7 +484,7 @@ def pin_current(b: Blocks, side: str, v, codes, null_code, dh: int = 0) -> np.nd
 
 @dataclass(frozen=True)
 class Trim:
-    """The trim of one draw and the resistor after it (X side, DH on)."""
+    """The trim of one draw and the resistor after it (X side, DH on; Y's figures beside)."""
     null_code: int
     c_plus: int
     c_minus: int
@@ -493,36 +493,94 @@ class Trim:
     r: float
     offset: float
     nonlin: float
+    r_y: float = float("nan")
+    offset_y: float = float("nan")
+    nonlin_y: float = float("nan")
+    null_code_x: int = -1
 
     @property
     def err_pct(self) -> float:
         return 100.0 * (self.r / R_TARGET - 1.0)
 
     @property
+    def err_y_pct(self) -> float:
+        return 100.0 * (self.r_y / R_TARGET - 1.0)
+
+    @property
     def passed(self) -> bool:
         """The mismatch row's criterion."""
         return abs(self.err_pct) <= ERR_MAX_PCT and 100.0 * self.nonlin < NONLIN_MAX_PCT
 
+    @property
+    def passed_y(self) -> bool:
+        """The same criterion at Y."""
+        return abs(self.err_y_pct) <= ERR_MAX_PCT and 100.0 * self.nonlin_y < NONLIN_MAX_PCT
 
-def emulate_trim(b: Blocks, i_ref: float = I_REF, v_trim: float = V_TRIM) -> Trim:
-    """The null at code 32, both searches and their mean (meas/search.py), then the line fit."""
-    ref = _pos(i_ref, "IREF")
-    codes = np.arange(CODE_MAX + 1)
-    d_null = pin_current(b, "y", 0.0, NULL_AT, codes)
-    if not d_null[0] > d_null[-1]:
-        raise ModelError("null: the current at INA does not fall from null code 0 to 63")
-    n = null_search(list(d_null), b.th_minus)
-    d_plus = pin_current(b, "y", v_trim, codes, n) - ref
-    d_minus = ref + pin_current(b, "y", -v_trim, codes, n)
-    s = search_diff(list(d_plus), list(d_minus), b.th_plus, b.th_minus, null_code=n)
+
+# ---- trim schemes ----
+#
+#   as built   one null on YO at code 32 against th_minus; search + reads YO against IREF (th_plus),
+#              search - takes YO's sink from INA beside IREF (th_minus); the null DAC follows the
+#              trial code: N'(c) = 31.5 + (N - 31.5) f(c), rounded, f(c) = sqrt(IO(c)/IO(32)) of
+#              the DAC as drawn, from far_sar's table (rescale off: the null code held throughout)
+#   balanced   each side its own null (X's on XO, Y's on YO, both at v = 0 and code 32); search + reads
+#              YO against IREF, search - reads XO's source against IREF with the inputs swapped, so
+#              both decide at search +'s operating point (th_plus) and the mean trims the mean gain
+
+def rescaled_null(n, codes) -> np.ndarray:
+    """The null DAC's code at each resistor code: N'(c) = 31.5 + (N - 31.5) f(c) as far_sar's table
+    sets it (meas/search.py null_rescaled)."""
+    n = int(n)
+    if not 0 <= n <= CODE_MAX:
+        raise ModelError(f"null code out of 0..{CODE_MAX}")
+    return np.array([null_rescaled(n, int(c)) for c in np.asarray(codes).ravel()], dtype=int)
+
+
+def _side_figures(b: Blocks, side: str, code: int, n_null: int) -> tuple[float, float, float]:
+    """R, offset and linearity of one side after trim (DH on, +-200 mV)."""
     v = np.linspace(-SPAN, SPAN, TRIM_POINTS)
-    i = pin_current(b, "x", v, s.code, n, dh=1)
+    i = pin_current(b, side, v, code, n_null, dh=1)
     try:
-        r, i0, nl = line_fit(v, i, span=SPAN)
+        return line_fit(v, i, span=SPAN)
     except MeasureError as e:
         raise ModelError(f"after trim: {e}") from e
-    return Trim(null_code=n, c_plus=s.c_plus, c_minus=s.c_minus, code=s.code, sat=s.sat, r=r,
-                offset=i0, nonlin=nl)
+
+
+def emulate_trim(b: Blocks, i_ref: float = I_REF, v_trim: float = V_TRIM, rescale: bool = True,
+                 balanced: bool = False) -> Trim:
+    """The null (or nulls) at code 32, both searches and their mean (meas/search.py), then the line
+    fit at X and at Y. rescale and balanced select the schemes above; the defaults are far_sar as
+    built."""
+    ref = _pos(i_ref, "IREF")
+    codes = np.arange(CODE_MAX + 1)
+    d_null_y = pin_current(b, "y", 0.0, NULL_AT, codes)
+    if not d_null_y[0] > d_null_y[-1]:
+        raise ModelError("null: the current at INA does not fall from null code 0 to 63")
+    n_y = null_search(list(d_null_y), b.th_minus)
+    n_x = n_y
+    if balanced:
+        d_null_x = pin_current(b, "x", 0.0, NULL_AT, codes)
+        if not d_null_x[0] > d_null_x[-1]:
+            raise ModelError("null: the current at X does not fall from null code 0 to 63")
+        n_x = null_search(list(d_null_x), b.th_minus)
+    at_x = rescaled_null(n_x, codes) if rescale else np.full(codes.shape, n_x)
+    at_y = rescaled_null(n_y, codes) if rescale else np.full(codes.shape, n_y)
+    d_plus = pin_current(b, "y", v_trim, codes, at_y) - ref
+    if balanced:
+        # INA = IREF, INB = XO's source: -I_X at -v_trim
+        d_minus = ref + pin_current(b, "x", -v_trim, codes, at_x)
+        th_minus = b.th_plus
+    else:
+        d_minus = ref + pin_current(b, "y", -v_trim, codes, at_y)
+        th_minus = b.th_minus
+    s = search_diff(list(d_plus), list(d_minus), b.th_plus, th_minus, null_code=n_y)
+    sat = s.sat or (balanced and n_x in (0, CODE_MAX))
+    fx = int(at_x[s.code])
+    fy = int(at_y[s.code])
+    r, i0, nl = _side_figures(b, "x", s.code, fx)
+    r_y, i0_y, nl_y = _side_figures(b, "y", s.code, fy)
+    return Trim(null_code=n_y, c_plus=s.c_plus, c_minus=s.c_minus, code=s.code, sat=sat, r=r,
+                offset=i0, nonlin=nl, r_y=r_y, offset_y=i0_y, nonlin_y=nl_y, null_code_x=n_x)
 
 
 # ---- noise ----

@@ -7,7 +7,8 @@ module far_sar (
   input  logic       en,         // low: asynchronous reset; rising: trim
   input  logic       cmp,        // 1: current into INA exceeds INB
   output logic [5:0] code,       // resistor DAC
-  output logic [5:0] null_code,  // offset null DAC
+  output logic [5:0] null_code,  // offset null, as searched
+  output logic [5:0] null_dac,   // offset null DAC: null_code rescaled for the code
   output logic       nulling,    // null search and its wait
   output logic       done,
   output logic       sat,
@@ -117,6 +118,43 @@ module far_sar (
         cmp_en <= 1'b0;
       end
     end
+
+  // ---- null rescaled for the code ------------------------------------------
+  // The core's offset grows with IO, the null's current does not: the null DAC gets
+  // N' = 31.5 + (N - 31.5) f(code), f = sqrt(IO(code)/IO(32)) = sqrt((38 + code)/70) for the DAC as
+  // drawn, held as round(128 f); N' = floor((8192 + (2N - 63) round(128 f))/256), held in 0..63.
+  // At code 32 (the null search) f = 1 and N' = N.
+  logic [7:0]         scale;          // f(code) in 1/128
+  logic signed [7:0]  null_centred;   // 2N - 63
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic signed [16:0] null_scaled;    // 8192 + (2N - 63) scale; bits 7:0 are the fraction
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  always_comb
+    case (code)
+      6'd0: scale = 8'd94;    6'd1: scale = 8'd96;    6'd2: scale = 8'd97;    6'd3: scale = 8'd98;
+      6'd4: scale = 8'd99;    6'd5: scale = 8'd100;   6'd6: scale = 8'd101;   6'd7: scale = 8'd103;
+      6'd8: scale = 8'd104;   6'd9: scale = 8'd105;   6'd10: scale = 8'd106;  6'd11: scale = 8'd107;
+      6'd12: scale = 8'd108;  6'd13: scale = 8'd109;  6'd14: scale = 8'd110;  6'd15: scale = 8'd111;
+      6'd16: scale = 8'd112;  6'd17: scale = 8'd113;  6'd18: scale = 8'd114;  6'd19: scale = 8'd116;
+      6'd20: scale = 8'd117;  6'd21: scale = 8'd118;  6'd22: scale = 8'd119;  6'd23: scale = 8'd119;
+      6'd24: scale = 8'd120;  6'd25: scale = 8'd121;  6'd26: scale = 8'd122;  6'd27: scale = 8'd123;
+      6'd28: scale = 8'd124;  6'd29: scale = 8'd125;  6'd30: scale = 8'd126;  6'd31: scale = 8'd127;
+      6'd32: scale = 8'd128;  6'd33: scale = 8'd129;  6'd34: scale = 8'd130;  6'd35: scale = 8'd131;
+      6'd36: scale = 8'd132;  6'd37: scale = 8'd132;  6'd38: scale = 8'd133;  6'd39: scale = 8'd134;
+      6'd40: scale = 8'd135;  6'd41: scale = 8'd136;  6'd42: scale = 8'd137;  6'd43: scale = 8'd138;
+      6'd44: scale = 8'd139;  6'd45: scale = 8'd139;  6'd46: scale = 8'd140;  6'd47: scale = 8'd141;
+      6'd48: scale = 8'd142;  6'd49: scale = 8'd143;  6'd50: scale = 8'd144;  6'd51: scale = 8'd144;
+      6'd52: scale = 8'd145;  6'd53: scale = 8'd146;  6'd54: scale = 8'd147;  6'd55: scale = 8'd148;
+      6'd56: scale = 8'd148;  6'd57: scale = 8'd149;  6'd58: scale = 8'd150;  6'd59: scale = 8'd151;
+      6'd60: scale = 8'd151;  6'd61: scale = 8'd152;  6'd62: scale = 8'd153;  6'd63: scale = 8'd154;
+    endcase
+
+  assign null_centred = $signed({1'b0, null_code, 1'b0}) - 8'sd63;
+  assign null_scaled  = 17'sd8192 + null_centred * $signed({1'b0, scale});
+  assign null_dac     = null_scaled[16]          ? 6'd0
+                      : (null_scaled[15:14] != 0) ? 6'd63
+                      :                            null_scaled[13:8];
 
   // ---- steering outputs ---------------------------------------------------
   // gated by raw EN, so EN low releases X and Y at once

@@ -15,6 +15,7 @@ import pytest
 
 from meas.fit import MeasureError
 from model import far_model as fm
+from meas.search import NULL_SCALE, null_rescaled
 
 ROOT = Path(__file__).resolve().parents[1]
 _spec = importlib.util.spec_from_file_location("model_run", ROOT / "benches/model/run.py")
@@ -361,3 +362,55 @@ def test_trim_criterion_both_limits():
     assert not fm.Trim(r=208.2e3, nonlin=0.001, **base).passed
     assert not fm.Trim(r=191.8e3, nonlin=0.001, **base).passed
     assert not fm.Trim(r=200e3, nonlin=0.0201, **base).passed
+
+
+def test_trim_y_figures_beside_x():
+    # Y's gain 2% high: the trim sets Y within a half step of 200 kOhm, X carries the 2%
+    t = fm.emulate_trim(ideal_blocks(gain_y=1.02))
+    assert abs(t.err_y_pct) < 1.0 and t.err_pct - t.err_y_pct == pytest.approx(2.0, abs=0.1)
+    assert t.passed_y and t.nonlin_y < 1e-6
+
+
+def test_balanced_trim_splits_the_gain_difference():
+    # as built X carries all of Y's 5% (and fails); balanced, each side carries about half
+    as_built = fm.emulate_trim(ideal_blocks(gain_y=1.05))
+    balanced = fm.emulate_trim(ideal_blocks(gain_y=1.05), balanced=True)
+    assert not as_built.passed and as_built.passed_y
+    assert balanced.passed and balanced.passed_y
+    assert balanced.err_pct == pytest.approx(as_built.err_pct - 2.5, abs=0.8)
+    # R_Y/R_X = G_X/G_Y = 1/1.05
+    assert balanced.err_y_pct == pytest.approx(100 * ((1 + balanced.err_pct / 100) / 1.05 - 1), abs=1e-6)
+    # the comparator's threshold at search +'s point cancels in the mean of the two searches
+    b = fm.emulate_trim(ideal_blocks(th=8e-9), balanced=True)
+    assert b.c_plus < b.c_minus and abs(b.err_pct) < 1.0
+
+
+def test_null_rescale_table():
+    # f(32) = 1: the null code holds; f(0) = sqrt(38/70) held as 94/128, f(63) = sqrt(101/70) as 154
+    assert list(fm.rescaled_null(20, [32])) == [20]
+    assert NULL_SCALE[0] == 94 and NULL_SCALE[32] == 128 and NULL_SCALE[63] == 154
+    assert list(fm.rescaled_null(20, [0, 63])) == [23, 18]        # 23.07, 17.70
+    assert list(fm.rescaled_null(45, [0, 63])) == [41, 48]        # 41.41, 47.74
+    assert list(fm.rescaled_null(0, [63])) == [0]                  # -6.4 held at 0
+    assert list(fm.rescaled_null(63, [63])) == [63]                # 69.4 held at 63
+    with pytest.raises(fm.ModelError):
+        fm.rescaled_null(64, [32])
+    with pytest.raises(ValueError):
+        null_rescaled(20, 64)
+
+
+def test_null_rescale_follows_an_offset_that_grows_with_io():
+    # 300 nA at code 32 that scales as sqrt(IO): nulled at code 32, about 10 nA of it comes back near
+    # the trimmed code 25 as built; the rescaled null follows it
+    b = ideal_blocks(offset=300e-9)
+    io32 = b.dac.io_mean(32, dh=0)
+    ios = b.cp.io
+    c0 = [300e-9 * math.sqrt(i / io32) / fm.I_UNIT for i in ios]
+    x = [(c, 1.0, 0.0, 0.0) for c in c0]
+    grown = fm.Blocks(sq=b.sq, dac=b.dac, cp=fm.pass_table(ios, x, x), null=b.null, th_plus=0,
+                      th_minus=0)
+    plain = fm.emulate_trim(grown, rescale=False)
+    rescaled = fm.emulate_trim(grown, rescale=True)
+    assert plain.code in (24, 25) and rescaled.code in (24, 25)
+    assert plain.offset < -8e-9
+    assert abs(rescaled.offset) < abs(plain.offset) / 2

@@ -183,4 +183,25 @@ def test_histogram_counts_everything():
 
 def test_missing_sample_fails(tmp_path):
     with pytest.raises(my.YieldError, match="sample 1"):
-        my.read_samples(tmp_path, 3)
+        my.read_samples(tmp_path, "ss_1v62_70C", 3)
+
+
+def test_sample_not_taken_is_a_miss(tmp_path):
+    base = err.block_params(ideal_blocks())
+    for k in (1, 2, 3):
+        d = tmp_path / f"ff_1v98_0C_sample_{k}"
+        d.mkdir()
+        if k == 2:
+            (d / "command.log").write_text("model_err: comparator offset outside +-128 nA\n")
+            continue
+        (d / "command.log").write_text("off_c32_na = 1.5\n")
+        err.write_params(d / "blocks.txt", base)
+    params, figs, lost = my.read_samples(tmp_path, "ff_1v98_0C", 3)
+    assert len(params) == 2 and figs[1]["off_c32_na"] == 1.5
+    assert lost == ["sample 2: model_err: comparator offset outside +-128 nA"]
+    trims, failed = my.trim_all(params)
+    # both draws pass, one sample of three was not taken: two thirds
+    assert my.yields(trims, failed, len(params), len(lost)) == (pytest.approx(2 / 3), pytest.approx(2 / 3))
+    assert my.yields(trims, 2, len(params), 0)[0] == pytest.approx(0.5)
+    with pytest.raises(my.YieldError):
+        my.yields([], 0, 2, 1)

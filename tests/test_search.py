@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas.search import (NCODES, load_table, mean_code, null_search, saturated, search,  # noqa: E402
-                         search_diff)
+                         null_rescaled, search_diff)
 
 LSB = 16e-9      # A per code step near 1 uA
 IREF = 1.0e-6
@@ -238,7 +238,7 @@ TB = r"""
 `timescale 1ns/1ps
 module tb;
   logic clk = 1'b0, en = 1'b0, cmp = 1'b0;
-  logic [5:0] code, null_code;
+  logic [5:0] code, null_code, null_dac;
   logic nulling, done, sat, trim, ph, cmp_en;
   integer cn [0:63];
   integer dp [0:63];
@@ -247,13 +247,13 @@ module tb;
   string f_cn, f_dp, f_dm;
   far_sar dut (.*);
   always #500 clk = ~clk;                       // 1 MHz, rising edges at 0.5, 1.5, ... us
-  // comparator: decided at CLK's fall while CMP_EN is high, held otherwise; the null's current
-  // cn[null_code] enters INA in all three searches
+  // comparator: decided at CLK's fall while CMP_EN is high, held otherwise; the null DAC's current
+  // cn[null_dac] enters INA in all three searches
   always @(negedge clk)
     if (cmp_en)
-      cmp <= nulling ? (x0 + cn[null_code] > thn)
-           : ph      ? (dm[code] + cn[null_code] > thm)
-           :           (dp[code] + cn[null_code] > thp);
+      cmp <= nulling ? (x0 + cn[null_dac] > thn)
+           : ph      ? (dm[code] + cn[null_dac] > thm)
+           :           (dp[code] + cn[null_dac] > thp);
   task automatic read_table(input string name, input int which);
     integer f, v;
     f = $fopen(name, "r");
@@ -325,7 +325,9 @@ def test_rtl_matches_emulation(tmp_path):
         assert len(line) == 1, out
         null, cp, code, sat, done_ns = map(int, line[0].split()[1:])
         n = null_search([float(x0 + v) for v in cn], float(thn))
-        ref = search_diff([float(v + cn[n]) for v in dp], [float(v + cn[n]) for v in dm],
+        # the searches see the null DAC at the trial code's rescaled null code
+        at = [cn[null_rescaled(n, c)] for c in range(NCODES)]
+        ref = search_diff([float(v + a) for v, a in zip(dp, at)], [float(v + a) for v, a in zip(dm, at)],
                           float(thp), float(thm), null_code=n)
         case = (cross, x0, thn, thp, thm)
         assert null == n, case
@@ -395,3 +397,15 @@ def test_search_diff_sat_rule():
     assert (r.c_plus, r.c_minus, r.code, r.sat) == (30, 0, 15, True)
     with pytest.raises(ValueError):
         search_diff(dp, dm, null_code=64)
+
+
+def test_null_rescaled_known_values_and_inputs():
+    # code 32: the null code itself; code 0 (f 94/128): 20 -> 23.07 -> 23, 45 -> 41.41 -> 41
+    assert [null_rescaled(n, 32) for n in (0, 17, 31, 32, 63)] == [0, 17, 31, 32, 63]
+    assert (null_rescaled(20, 0), null_rescaled(45, 0)) == (23, 41)
+    # code 63 (f 154/128): the same codes move the other way, and the ends hold at the rails
+    assert (null_rescaled(20, 63), null_rescaled(45, 63)) == (18, 48)
+    assert (null_rescaled(0, 63), null_rescaled(63, 63)) == (0, 63)
+    for bad in ((-1, 32), (64, 32), (20, 64), (20, 3.0)):
+        with pytest.raises(ValueError):
+            null_rescaled(*bad)

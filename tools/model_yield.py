@@ -1,8 +1,8 @@
 # ============================================================================
 # model_yield.py             the trim's yield from model draws
 # ============================================================================
-"""Block samples from model_err at one corner, then draws of the model's parameters, each trimmed
-as far_sar trims (model/far_model.py emulate_trim); the record goes to runs/model_yield.txt."""
+"""Block samples from model_err at a corner, then draws of the model's parameters, each trimmed as
+far_sar trims (model/far_model.py emulate_trim); the record goes to runs/model_yield_CORNER.txt."""
 from __future__ import annotations
 
 import argparse
@@ -23,17 +23,16 @@ import err as model_err  # noqa: E402
 from model import far_model as fm  # noqa: E402
 
 # ---- settings ----------------------------------------------------------------
-CORNER = "ss_1v62_70C"
+CORNERS = ("ss_1v62_70C", "ff_1v98_0C")
 SAMPLES = 60
 DRAWS = 1000
 DRAW_SEED = 20240601
 CORES = 2
 OUT = "build/model_yield"
-RECORD = "runs/model_yield.txt"
-# the mismatch row's last sign-off run (mc_trim, extracted core): 27 of 30 samples at ss_1v62_70C,
-# offset at X at code 32 sigma 145 nA untrimmed, 99 nA after trim
-MC_PASS, MC_SAMPLES = 27, 30
-MC_OFFSET_SIGMA_NA, MC_TRIM_OFFSET_SIGMA_NA = 145, 99
+RECORD = "runs/model_yield_{corner}.txt"
+# the mismatch row's last sign-off run (mc_trim, extracted core, before far_dac carried mult): 27 of
+# 30 samples at ss_1v62_70C, offset at X at code 32 sigma 145 nA untrimmed, 99 nA after trim
+MC_LAST = {"ss_1v62_70C": (27, 30, 145, 99)}
 GROUPS = {"squarer": "sq_", "dac": "dac_", "pass stage": "pc_", "null": "null_", "comparator": "th_"}
 HIST_EDGES = np.arange(186.0, 214.5, 1.0)        # kOhm
 
@@ -44,32 +43,47 @@ class YieldError(RuntimeError):
 
 # ---- block samples -----------------------------------------------------------
 
-def run_samples(samples: int, cores: int, out: str) -> None:
-    cmd = ["signoff", "sim", "signoff/far.toml", "model_err", "--corner", CORNER,
+def run_samples(corner: str, samples: int, cores: int, out: str) -> None:
+    cmd = ["signoff", "sim", "signoff/far.toml", "model_err", "--corner", corner,
            "--samples", str(samples), "-j", str(cores), "--out", out]
     print("model-yield: " + " ".join(cmd), file=sys.stderr)
+    # a sample whose bench fails makes signoff sim exit non-zero: read_samples counts it as a miss
     p = subprocess.run(cmd, cwd=ROOT)
-    if p.returncode != 0:
-        raise YieldError(f"signoff sim exited {p.returncode}")
+    print(f"model-yield: signoff sim exited {p.returncode}", file=sys.stderr)
 
 
-def read_samples(folder: Path, samples: int) -> tuple[list[dict], list[dict]]:
-    """Each sample's parameters (blocks.txt) and figures (command.log); all must be there."""
-    params, figs = [], []
+def last_error(log: str) -> str:
+    lines = [ln for ln in log.splitlines() if ln.strip()]
+    return lines[-1].strip() if lines else "no output"
+
+
+def read_samples(folder: Path, corner: str, samples: int) -> tuple[list[dict], list[dict], list[str]]:
+    """Each sample's parameters (blocks.txt) and figures (command.log). A sample whose bench did not
+    write its parameters is returned in the third list with its log's last line: it is a miss, never
+    dropped. A sample with no log at all fails the run."""
+    params, figs, lost = [], [], []
     for k in range(1, samples + 1):
-        d = folder / f"{CORNER}_sample_{k}"
+        d = folder / f"{corner}_sample_{k}"
+        try:
+            log = (d / "command.log").read_text()
+        except OSError as e:
+            raise YieldError(f"sample {k}: {e}") from e
+        if not (d / "blocks.txt").is_file():
+            lost.append(f"sample {k}: {last_error(log)}")
+            continue
         try:
             params.append(model_err.read_params(d / "blocks.txt"))
-            log = (d / "command.log").read_text()
         except (OSError, fm.ModelError) as e:
             raise YieldError(f"sample {k}: {e}") from e
         figs.append({m.group(1): float(m.group(2))
                      for m in re.finditer(r"^(\w+) = (\S+)$", log, flags=re.M)})
+    if not params:
+        raise YieldError("no block sample was taken")
     names = list(params[0])
     for k, p in enumerate(params, 1):
         if list(p) != names:
             raise YieldError(f"sample {k}: its parameters differ from sample 1's")
-    return params, figs
+    return params, figs, lost
 
 
 # ---- draws -------------------------------------------------------------------
@@ -102,15 +116,27 @@ def draw(params: list[dict], draws: int, seed: int) -> list[dict]:
     return [dict(zip(names, row)) for row in out]
 
 
-def trim_all(draws: list[dict]) -> tuple[list[fm.Trim], int]:
-    """Each draw's trim; a draw the model can't trim counts as a miss."""
+def trim_all(draws: list[dict], **scheme) -> tuple[list[fm.Trim], int]:
+    """Each draw's trim (scheme: emulate_trim's options); a draw the model can't trim is a miss."""
     trims, failed = [], 0
     for p in draws:
         try:
-            trims.append(fm.emulate_trim(model_err.blocks_from(p)))
+            trims.append(fm.emulate_trim(model_err.blocks_from(p), **scheme))
         except (fm.ModelError, ValueError):
             failed += 1
     return trims, failed
+
+
+def yields(trims: list[fm.Trim], failed: int, taken: int, lost: int) -> tuple[float, float]:
+    """The share of draws that pass at X and at Y, where a draw the model can't trim is a miss and
+    the block samples a bench could not take count as misses in their share of all samples."""
+    n = len(trims) + failed
+    if n == 0 or taken <= 0:
+        raise YieldError("no draw")
+    share = taken / (taken + lost)
+    y_x = sum(t.passed for t in trims) / n * share
+    y_y = sum(t.passed_y for t in trims) / n * share
+    return y_x, y_y
 
 
 def untrimmed_offset(p: dict) -> float:
@@ -183,15 +209,18 @@ def parameter_lines(params: list[dict]) -> list[str]:
     return out
 
 
-def record(params, figs, draws, trims, failed, sample_trims, args, command: str) -> str:
+def record(corner, params, figs, lost, draws, trims, failed, sample_trims, args, command: str) -> str:
     n = len(draws)
     passed = sum(t.passed for t in trims)
+    passed_y = sum(t.passed_y for t in trims)
     lo, hi = wilson(passed, n)
-    y = passed / n
+    y_x, y_y = yields(trims, failed, len(params), len(lost))
     r = np.array([t.r / 1e3 for t in trims])
+    r_y = np.array([t.r_y / 1e3 for t in trims])
     err = np.array([t.err_pct for t in trims])
     nl = np.array([100 * t.nonlin for t in trims])
     off = np.array([t.offset * 1e9 for t in trims])
+    off_y = np.array([t.offset_y * 1e9 for t in trims])
     sat = sum(t.sat for t in trims)
     rail = sum(fm.CODE_MAX in (t.c_plus, t.c_minus) for t in trims)
     miss_r = sum(abs(t.err_pct) > fm.ERR_MAX_PCT for t in trims)
@@ -199,80 +228,93 @@ def record(params, figs, draws, trims, failed, sample_trims, args, command: str)
     s_pass = sum(t.passed for t in sample_trims)
     off_un = np.array([untrimmed_offset(p) * 1e9 for p in draws])
     off_tr = np.array([f["off_c32_na"] for f in figs])
-    p_le = binom_cdf(MC_PASS, MC_SAMPLES, y)
     now = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    taken = len(params) + len(lost)
     lines = [
         "# ============================================================================",
-        "# model_yield.txt            the trim's yield over model draws",
+        f"# model_yield_{corner}.txt the trim's yield over model draws",
         "# ============================================================================",
         f"# Generated by `{command}` (tools/model_yield.py) on {now}; not edited by hand.",
         "",
         "## Set-up",
-        f"corner                 {CORNER}",
-        f"block samples          {len(params)} (signoff sim model_err --samples {len(params)}: the sign-off's fixed seeds 1-{len(params)})",
+        f"corner                 {corner}",
+        f"block samples          {taken} (signoff sim model_err --samples {taken}: the sign-off's fixed seeds 1-{taken}); "
+        f"{len(lost)} not taken, counted as misses",
         f"block benches          squarer, DAC, square-root cells and current pass at codes {', '.join(map(str, fm.SC_CODES))}, null DAC, comparator thresholds",
-        f"draws                  {n}, numpy default_rng seed {args.seed}",
+        f"draws                  {n} from the {len(params)} samples taken, numpy default_rng seed {args.seed}",
         "distribution           normal, each block's parameters with their samples' mean and covariance, blocks independent",
-        "trim                   null at code 32 against th_minus, search + and search - (meas/search.py), R fitted at X over +-200 mV with DH on",
-        f"criterion              |R/200 kOhm - 1| <= {fm.ERR_MAX_PCT:g} % and linearity < {fm.NONLIN_MAX_PCT:g} % (row mismatch_trim)",
+        "trim                   far_sar as built: null at code 32 against th_minus, rescaled for each trial code by far_sar's table, search + and search - on YO (meas/search.py); R fitted at X and at Y over +-200 mV with DH on",
+        f"criterion              |R/200 kOhm - 1| <= {fm.ERR_MAX_PCT:g} % and linearity < {fm.NONLIN_MAX_PCT:g} % (row mismatch_trim, at X; Y beside it)",
         "",
         "## Yield",
-        f"yield                  {passed} of {n} = {y:.3f} (95 % interval {lo:.3f}-{hi:.3f})",
+        f"yield at X             {y_x:.3f} ({passed} of {n} draws pass, 95 % interval {lo:.3f}-{hi:.3f}, times {len(params)}/{taken} block samples taken)",
+        f"yield at Y             {y_y:.3f} ({passed_y} of {n} draws pass)",
         f"draws not trimmable    {failed}",
-        f"misses on R            {miss_r}",
+        f"misses on R at X       {miss_r}",
         f"misses on linearity    {miss_nl}",
         f"SAT raised             {sat} ({sat / n:.3f})",
         f"a search at code 63    {rail} ({rail / n:.3f})",
         f"model on the samples   {s_pass} of {len(sample_trims)} pass",
-        "",
-        "## Against the transistors",
-        f"mc_trim (last sign-off run, extracted core): {MC_PASS} of {MC_SAMPLES} = {MC_PASS / MC_SAMPLES:.3f}",
-        f"P(<= {MC_PASS} of {MC_SAMPLES} | model yield {y:.3f}) = {p_le:.3f}",
+    ]
+    lines += ["", "## Block samples not taken (misses)"] + (lost or ["none"])
+    lines += ["", "## Against the transistors"]
+    if corner in MC_LAST:
+        mc_pass, mc_n, mc_off, mc_trim_off = MC_LAST[corner]
+        lines += [f"mc_trim (last sign-off run before far_dac carried mult, extracted core): {mc_pass} of {mc_n} = {mc_pass / mc_n:.3f}",
+                  f"P(<= {mc_pass} of {mc_n} | model yield {y_x:.3f}) = {binom_cdf(mc_pass, mc_n, y_x):.3f}"]
+    else:
+        lines.append(f"no sign-off row at {corner}; mc_trim's record at this corner is runs/mc_trim_{corner}.txt")
+    lines += [
         "untrimmed offset at X, v = 0, code 32 (nA):",
         f"  model draws          {spread(off_un)}",
         f"  core rig, samples    {spread(off_tr)}",
-        f"  mc_trim              sigma {MC_OFFSET_SIGMA_NA} (last sign-off run)",
-        "offset after trim at X (nA):",
-        f"  model draws          {spread(off)}",
-        f"  mc_trim              sigma {MC_TRIM_OFFSET_SIGMA_NA} (last sign-off run)",
         "",
         "## After trim (draws)",
-        f"R (kOhm)               {spread(r)}",
-        f"R error (%)            {spread(err)}",
-        f"linearity (% FS)       {spread(nl)}",
-        f"offset (nA)            {spread(off)}",
+        f"R at X (kOhm)          {spread(r)}",
+        f"R at Y (kOhm)          {spread(r_y)}",
+        f"R error at X (%)       {spread(err)}",
+        f"linearity at X (% FS)  {spread(nl)}",
+        f"offset at X (nA)       {spread(off)}",
+        f"offset at Y (nA)       {spread(off_y)}",
         f"code                   {spread([t.code for t in trims])}",
         f"null code              {spread([t.null_code for t in trims])}",
         "",
-        "## Histogram of R after trim (kOhm, count)",
-    ] + histogram(r) + ["", "## Block parameters over the samples"] + parameter_lines(params)
+        "## Histogram of R at X after trim (kOhm, count)",
+    ] + histogram(r) + ["", "## Histogram of R at Y after trim (kOhm, count)"] + histogram(r_y)
+    lines += ["", "## Block parameters over the samples"] + parameter_lines(params)
     return "\n".join(lines) + "\n"
+
+
+def sample_folder(out: str, corner: str) -> Path:
+    return ROOT / out / corner / "spec" / "model_err"
 
 
 def main() -> int:
     ap = argparse.ArgumentParser(description="the trim's yield over model draws")
+    ap.add_argument("--corner", choices=CORNERS, action="append",
+                    help="a corner (repeat for more); default both")
     ap.add_argument("--samples", type=int, default=SAMPLES)
     ap.add_argument("--draws", type=int, default=DRAWS)
     ap.add_argument("--seed", type=int, default=DRAW_SEED)
     ap.add_argument("--cores", type=int, default=CORES)
     ap.add_argument("--out", default=OUT)
-    ap.add_argument("--record", default=RECORD)
     ap.add_argument("--reuse", action="store_true", help="read the samples already in --out")
     args = ap.parse_args()
     if args.samples < 3 or args.draws < 1:
         raise YieldError("at least 3 samples and 1 draw")
-    if not args.reuse:
-        run_samples(args.samples, args.cores, args.out)
-    params, figs = read_samples(ROOT / args.out / "spec" / "model_err", args.samples)
-    draws = draw(params, args.draws, args.seed)
-    trims, failed = trim_all(draws)
-    if not trims:
-        raise YieldError("no draw could be trimmed")
-    sample_trims, _ = trim_all(params)
-    command = "make model-yield" if not args.reuse else "tools/model_yield.py --reuse"
-    text = record(params, figs, draws, trims, failed, sample_trims, args, command)
-    (ROOT / args.record).write_text(text)
-    print(text)
+    for corner in args.corner or CORNERS:
+        if not args.reuse:
+            run_samples(corner, args.samples, args.cores, f"{args.out}/{corner}")
+        params, figs, lost = read_samples(sample_folder(args.out, corner), corner, args.samples)
+        draws = draw(params, args.draws, args.seed)
+        trims, failed = trim_all(draws)
+        if not trims:
+            raise YieldError("no draw could be trimmed")
+        sample_trims, _ = trim_all(params)
+        command = "make model-yield" if not args.reuse else "tools/model_yield.py --reuse"
+        text = record(corner, params, figs, lost, draws, trims, failed, sample_trims, args, command)
+        (ROOT / RECORD.format(corner=corner)).write_text(text)
+        print(text)
     return 0
 
 

@@ -1,10 +1,12 @@
 # ============================================================================
 # bend.py                    model_bend: the bend's sources under mismatch
 # ============================================================================
-"""The even-order term of far_core's line at the corner's trimmed code, moved by each core device's
-threshold in turn; each sensitivity times the kit's sigma for that device's area gives its term, and
-the terms add as independent sources. The code and the line come from the netlist signed off; the
-sensitivities from the schematic cells at that code, whose devices are found by name."""
+"""The even-order term of far_core's line at the corner's trimmed code, and the difference of the
+two terminals' gains G_X/G_Y - 1, each moved by each core device's threshold in turn; each
+sensitivity times the kit's sigma for that device's area gives its term, and the terms add as
+independent sources. The code and the line come from the netlist signed off; the sensitivities from
+the schematic cells at that code, whose devices are found by name. Each device's terms go to
+devices.txt in the run's folder (the lever table reads them)."""
 from __future__ import annotations
 
 import math
@@ -111,6 +113,16 @@ def even_term(v, i) -> float:
     return float(c[1] * np.max(np.abs(v)) ** 2 / np.max(np.abs(i)))
 
 
+def gain_ratio(v, i_x, i_y) -> float:
+    """G_X/G_Y - 1: the slopes of the current into X and out of Y over the sweep."""
+    v = np.asarray(v, dtype=float)
+    g_x = np.polyfit(v, np.asarray(i_x, dtype=float), 1)[0]
+    g_y = np.polyfit(v, -np.asarray(i_y, dtype=float), 1)[0]
+    if not (g_x > 0 and g_y > 0):
+        raise MeasureError(f"gain ratio: a terminal's current does not rise with v ({g_x:.3g}, {g_y:.3g} A/V)")
+    return float(g_x / g_y - 1.0)
+
+
 def budget(terms: dict[str, list[float]]) -> list[tuple[str, float]]:
     """Each source's one-sigma even-order term, root-sum-square over its devices, largest first."""
     rows = [(k, math.sqrt(sum(t * t for t in v))) for k, v in terms.items()]
@@ -131,13 +143,14 @@ def main() -> int:
     header = env("SIGNOFF_HEADER")
     rig = str(ROOT / "benches/inc/core_rig.cir")
     step = f"{0.4 / (SWEEP_POINTS - 1):g}"
-    sweep_lines = [f"dc vsw -0.2 0.2 {step}", "let vd = v(x) - v(y)", "let ix = i(vax)"]
+    sweep_lines = [f"dc vsw -0.2 0.2 {step}", "let vd = v(x) - v(y)", "let ix = i(vax)",
+                   "let iy = i(vay)"]
 
     # 1. the circuit as signed off: its trimmed code and its line
     run_dir, _, includes = prepare(RIG_CELLS, KIT_CELLS, ROOT / "cells")
     d = write(run_dir, "line.sp", f"model_bend {corner}: core rig", includes + [rig],
               [f"source {ROOT / 'benches/inc/find_code.ctl'}", 'echo "bend_code = $&code"',
-               "destroy all"] + sweep_lines + ["wrdata line.txt vd ix"])
+               "destroy all"] + sweep_lines + ["wrdata line.txt vd ix iy"])
     code = bench.figure(bench.ngspice(run_dir, d), "bend_code")
     if code != int(code) or not 0 <= code <= fm.CODE_MAX:
         raise MeasureError(f"bend_code: {code}")
@@ -149,32 +162,55 @@ def main() -> int:
     sig = kit_sigma(header)
     ctl = ["option klu noopiter", "let vs = 0", "let vb = 0", "op", "let vs[0] = v(vdd)", "destroy all"]
     ctl += [f"let vb[0] = {code >> k & 1}*vs\nalter vp{k} dc = $&vb" for k in range(6)]
-    ctl += sweep_lines + ["wrdata base.txt vd ix", "destroy all"]
+    # each device's gate capacitance at v = 0, for the lever table's cost of its area
+    ctl += ["op"]
+    for k, (p, _, _, model, *_r) in enumerate(devs):
+        ctl += [f"let cg = @m.{p}.m{model}[cgg]", f'echo "cgg {k} $&cg"']
+    ctl += ["destroy all"]
+    ctl += sweep_lines + ["wrdata base.txt vd ix iy", "destroy all"]
     for k, (p, _, _, model, *_r) in enumerate(devs):
         inst = f"@m.{p}.m{model}[delvto]"
         ctl += [f"let dv0 = {inst}", f"let dv1 = dv0 + {STEP_V}", f"alter {inst} = dv1"]
-        ctl += sweep_lines + [f"wrdata s{k}.txt vd ix", f"alter {inst} = dv0", "destroy all"]
+        ctl += sweep_lines + [f"wrdata s{k}.txt vd ix iy", f"alter {inst} = dv0", "destroy all"]
     d = write(run_dir, "bend.sp", f"model_bend {corner}: core rig, schematic cells, code {code}",
               [header] + [str(p) for p in paths] + ["kit_cells.spice", rig], ctl)
-    bench.ngspice(run_dir, d)
+    out = bench.ngspice(run_dir, d)
+    cgg = {int(m.group(1)): float(m.group(2))
+           for m in re.finditer(r"^cgg (\d+) (\S+)\s*$", out, flags=re.M)}
+    if sorted(cgg) != list(range(len(devs))) or not all(c > 0 for c in cgg.values()):
+        raise MeasureError(f"gate capacitances: {len(cgg)} of {len(devs)} devices read, or one not positive")
 
     def sweep(name):
-        v, i = read_columns(run_dir / name, 2)
+        v, i_x, i_y = read_columns(run_dir / name, 3)
         if len(v) != SWEEP_POINTS:
             raise MeasureError(f"{name}: {len(v)} points, expected {SWEEP_POINTS}")
-        return v, i
+        return v, i_x, i_y
 
-    e_line = even_term(*sweep("line.txt"))
-    e0 = even_term(*sweep("base.txt"))
+    v, i_x, _ = sweep("line.txt")
+    e_line = even_term(v, i_x)
+    v, i_x, i_y = sweep("base.txt")
+    e0, r0 = even_term(v, i_x), gain_ratio(v, i_x, i_y)
     terms: dict[str, list[float]] = {name: [] for name, _, _ in SOURCES}
+    xy_terms: dict[str, list[float]] = {name: [] for name, _, _ in SOURCES}
+    table = ["# device group model w l mult sigma_vt_mv bend_pct xy_pct cgg_ff"]
     for k, (p, cell, inst, model, w, l, mult) in enumerate(devs):
         a_vt = sig.get(model)
         if a_vt is None:
             raise BenchError(f"{p}: no mismatch coefficient for {model}")
         sigma = a_vt / math.sqrt(w * l * mult)
-        terms[source_of(cell, inst)].append((even_term(*sweep(f"s{k}.txt")) - e0) / STEP_V * sigma)
+        v, i_x, i_y = sweep(f"s{k}.txt")
+        bend = (even_term(v, i_x) - e0) / STEP_V * sigma
+        xy = (gain_ratio(v, i_x, i_y) - r0) / STEP_V * sigma
+        group = source_of(cell, inst)
+        terms[group].append(bend)
+        xy_terms[group].append(xy)
+        table.append(f"{p} {group} {model} {w:g} {l:g} {mult:g} {1e3 * sigma:.6g} "
+                     f"{100 * bend:.6g} {100 * xy:.6g} {1e15 * cgg[k]:.6g}")
+    (run_dir / "devices.txt").write_text("\n".join(table) + "\n")
     rows = budget({k: v for k, v in terms.items() if v})
     total = math.sqrt(sum(r * r for _, r in rows))
+    xy_rows = budget({k: v for k, v in xy_terms.items() if v})
+    xy_total = math.sqrt(sum(r * r for _, r in xy_rows))
     print(f"bend_code = {code}")
     print(f"bend_devices = {len(devs)}")
     print(f"bend_line_pct = {100 * e_line:.6g}")
@@ -185,6 +221,10 @@ def main() -> int:
     print(f"bend_nonlin_pct = {100 * total * 2 / 3:.6g}")
     for name, r in rows:
         print(f"bend_{name}_pct = {100 * r:.6g}")
+    print(f"xy_gain_pct = {100 * r0:.6g}")
+    print(f"xy_rss_pct = {100 * xy_total:.6g}")
+    for name, r in xy_rows:
+        print(f"xy_{name}_pct = {100 * r:.6g}")
     print(f"model_bend: {time.time() - t0:.1f} s", file=sys.stderr)
     return 0
 

@@ -28,10 +28,11 @@ module tb_far_sar;
     rise_null = 0;
   end
 
-  logic [5:0] code, null_code;
+  logic [5:0] code, null_code, null_dac;
   logic       nulling, done, sat, trim, ph, cmp_en;
 
-  far_sar dut (.clk, .en, .cmp, .code, .null_code, .nulling, .done, .sat, .trim, .ph, .cmp_en);
+  far_sar dut (.clk, .en, .cmp, .code, .null_code, .null_dac, .nulling, .done, .sat, .trim, .ph,
+               .cmp_en);
 
   // edge counts move before the edge, so every process sees them
   always begin
@@ -49,24 +50,34 @@ module tb_far_sar;
   // ---- analog model ---------------------------------------------------------
   // Currents in integer units of about 1 nA, positive into INA. The resistor's current moves 16 a
   // code and equals IREF = 16*target + 8 half a code above the target. The core's offset at v = 0
-  // (core_off, at CODE = 32) and the comparator's (cmp_off) enter INA in all three searches, with
-  // the null's (63 - 2*null_code) * 4; the searches also see the offset's change from the null's
-  // operating point (drift), and search - reads the resistor's current even_term higher.
+  // (core_off at CODE = 32, growing as sqrt(IO) with the code) and the comparator's (cmp_off) enter
+  // INA in all three searches, with the null DAC's (63 - 2*null_dac) * 4; the searches also see the
+  // offset's change from the null's operating point (drift), and search - reads the resistor's
+  // current even_term higher.
   int target = 0, core_off = 0, drift = 0, cmp_off = 0, even_term = 0;
 
   function automatic int i_null(input logic [5:0] n);
     return (63 - 2 * int'(n)) * HALF_U;
   endfunction
 
+  // f(code) = sqrt(IO(code)/IO(32)) of the DAC as drawn: IO = (38 + code)/63 of nominal
+  function automatic real io_scale(input logic [5:0] c);
+    return $sqrt((38.0 + real'(c)) / 70.0);
+  endfunction
+
+  function automatic int core_at(input logic [5:0] c);
+    return int'(real'(core_off) * io_scale(c));
+  endfunction
+
   function automatic int i_ref();
     return LSB * target + LSB / 2;
   endfunction
 
-  // I(INA) - I(INB) with the comparator's offset: CMP = 1 when positive
+  // I(INA) - I(INB) with the comparator's offset at code c and null DAC code n: CMP = 1 when positive
   function automatic int difference(input logic [5:0] c, input logic [5:0] n, input logic null_phase,
                                     input logic phase);
     int offset;
-    offset = core_off + i_null(n) + cmp_off;
+    offset = core_at(c) + i_null(n) + cmp_off;
     if (null_phase) return offset;
     if (!phase)     return LSB * int'(c) + drift + offset - i_ref();
     return i_ref() - (LSB * int'(c) + even_term) + drift + offset;
@@ -83,6 +94,14 @@ module tb_far_sar;
 
   function automatic logic at_rail(input int c);
     return (c == 0) || (c == 63);
+  endfunction
+
+  // the null DAC's code: N' = 31.5 + (N - 31.5) f(code) with f held as round(128 f), rounded half
+  // up in 1/256 and held in 0..63
+  function automatic int rescaled(input logic [5:0] n, input logic [5:0] c);
+    int g;
+    g = int'(128.0 * io_scale(c));
+    return clamp(floor_div(8192 + (2 * int'(n) - 63) * g, 256));
   endfunction
 
   // null: the largest code whose remainder is still positive
@@ -113,9 +132,9 @@ module tb_far_sar;
       logic decision, keep;
       t = c | (6'd1 << b);
       case (which)
-        0:       decision = difference(MID, t, 1'b1, 1'b0) > 0;
-        1:       decision = difference(t, 6'(n), 1'b0, 1'b0) > 0;
-        default: decision = difference(t, 6'(n), 1'b0, 1'b1) > 0;
+        0:       decision = difference(MID, 6'(rescaled(t, MID)), 1'b1, 1'b0) > 0;
+        1:       decision = difference(t, 6'(rescaled(6'(n), t)), 1'b0, 1'b0) > 0;
+        default: decision = difference(t, 6'(rescaled(6'(n), t)), 1'b0, 1'b1) > 0;
       endcase
       keep = (which == 1) ? ~decision : decision;
       if (keep) c = t;
@@ -131,10 +150,10 @@ module tb_far_sar;
   endtask
 
   task automatic check_reset_state(input string when);
-    if (code !== MID || null_code !== MID || done !== 1'b0 || sat !== 1'b0 || trim !== 1'b0 ||
-        nulling !== 1'b0 || ph !== 1'b0 || cmp_en !== 1'b0)
-      fail($sformatf("%s: code=%b null=%b done=%b sat=%b trim=%b nulling=%b ph=%b cmp_en=%b, %s",
-                     when, code, null_code, done, sat, trim, nulling, ph, cmp_en,
+    if (code !== MID || null_code !== MID || null_dac !== MID || done !== 1'b0 || sat !== 1'b0 ||
+        trim !== 1'b0 || nulling !== 1'b0 || ph !== 1'b0 || cmp_en !== 1'b0)
+      fail($sformatf("%s: code=%b null=%b dac=%b done=%b sat=%b trim=%b nulling=%b ph=%b cmp_en=%b, %s",
+                     when, code, null_code, null_dac, done, sat, trim, nulling, ph, cmp_en,
                      "reset state expected"));
   endtask
 
@@ -161,7 +180,7 @@ module tb_far_sar;
       int   d, s;
       logic [5:0] expected, under_trial;
       logic decision;
-      d        = difference(code, null_code, nulling, ph);
+      d        = difference(code, null_dac, nulling, ph);
       decision = d > 0;
       cmp     <= decision;
       if (checking) begin
@@ -178,6 +197,9 @@ module tb_far_sar;
           if (s != 0 && null_code !== 6'(exp_null))
             fail($sformatf("NULL %0d in search %0d, %0d expected", null_code, s, exp_null));
           if (s != 2 && ph !== 1'b0) fail("PH high before search -");
+          if (null_dac !== 6'(rescaled(null_code, code)))
+            fail($sformatf("null DAC %0d at null %0d, code %0d: %0d expected", null_dac, null_code,
+                           code, rescaled(null_code, code)));
           // one cycle a bit: this trial set at the rise just before, the last strobe one fall ago
           if (exp_bit[s] < 5) begin
             if ((nulling ? rise_null : rise_code) != rises)
@@ -227,22 +249,26 @@ module tb_far_sar;
   task automatic trim_once(input int stop_after_ns, input int stop_ns);
     realtime t_en, t_done;
     int   edges = 0, timeout = 0;
-    int   n_exp, plus_raw, minus_raw, plus_exp, minus_exp, code_exp, def_null, def_plus, def_minus;
-    logic sat_exp;
+    int   n_exp, plus_raw, minus_raw, plus_exp, minus_exp, code_exp, def_null;
+    logic sat_exp, exact;
 
+    // The null at code 32 has a closed form. The searches see the null DAC rescaled for each trial
+    // code, so their results come from the definition; with no offset at all the null DAC holds 31
+    // at every code and the closed form holds for them too.
     n_exp     = ideal_null();
-    plus_raw  = ideal_plus_raw(n_exp);
-    minus_raw = ideal_minus_raw(n_exp);
-    plus_exp  = clamp(plus_raw);
-    minus_exp = clamp(minus_raw);
+    def_null  = one_search(0, 0);
+    plus_exp  = one_search(1, n_exp);
+    minus_exp = one_search(2, n_exp);
     code_exp  = (plus_exp + minus_exp + 1) >> 1;
     sat_exp   = at_rail(n_exp) || at_rail(plus_exp) || at_rail(minus_exp) || at_rail(code_exp);
-    def_null  = one_search(0, 0);
-    def_plus  = one_search(1, def_null);
-    def_minus = one_search(2, def_null);
-    if (def_null != n_exp || def_plus != plus_exp || def_minus != minus_exp)
-      fail($sformatf("bench: closed form %0d %0d %0d against definition %0d %0d %0d",
-                     n_exp, plus_exp, minus_exp, def_null, def_plus, def_minus));
+    plus_raw  = ideal_plus_raw(n_exp);
+    minus_raw = ideal_minus_raw(n_exp);
+    exact     = core_off == 0 && cmp_off == 0 && drift == 0;
+    if (def_null != n_exp)
+      fail($sformatf("bench: null closed form %0d against definition %0d", n_exp, def_null));
+    if (exact && (clamp(plus_raw) != plus_exp || clamp(minus_raw) != minus_exp))
+      fail($sformatf("bench: closed form %0d %0d against definition %0d %0d", clamp(plus_raw),
+                     clamp(minus_raw), plus_exp, minus_exp));
 
     // EN 50-450 ns after a falling edge: never on a rising edge
     @(negedge clk);
@@ -281,14 +307,17 @@ module tb_far_sar;
 
     // results against the closed form (known answers) and the definition
     if (null_code !== 6'(n_exp)) fail($sformatf("NULL %0d, %0d expected", null_code, n_exp));
+    if (null_dac !== 6'(rescaled(6'(n_exp), code)))
+      fail($sformatf("null DAC %0d after DONE at code %0d, %0d expected", null_dac, code,
+                     rescaled(6'(n_exp), code)));
     if (code !== 6'(code_exp))
       fail($sformatf("CODE %0d, %0d expected (c+ %0d, c- %0d)", code, code_exp, plus_exp, minus_exp));
     if (sat !== sat_exp) fail($sformatf("SAT %b, %b expected", sat, sat_exp));
     if (!at_rail(n_exp) &&
         (core_off + cmp_off + i_null(6'(n_exp)) <= 0 || core_off + cmp_off + i_null(6'(n_exp)) > 2 * HALF_U))
       fail("the null left more than its unit");
-    if (plus_raw >= 0 && plus_raw <= 63 && minus_raw >= 0 && minus_raw <= 63) begin
-      // no search clipped: the mean is the target, a tie rounded up
+    if (exact && plus_raw >= 0 && plus_raw <= 63 && minus_raw >= 0 && minus_raw <= 63) begin
+      // no offset and no search clipped: the mean is the target, a tie rounded up
       if (even_term == 0 && code !== 6'(target))
         fail($sformatf("CODE %0d, the target %0d expected", code, target));
       if (even_term == -LSB && code !== 6'(target + 1))
@@ -304,15 +333,16 @@ module tb_far_sar;
   endtask
 
   task automatic hold_after_done();
-    logic [5:0] c0, n0;
+    logic [5:0] c0, n0, d0;
     logic       s0;
     c0 = code;
     n0 = null_code;
+    d0 = null_dac;
     s0 = sat;
     repeat (3) @(posedge clk);
     #1;
-    if (code !== c0 || null_code !== n0 || sat !== s0 || done !== 1'b1 || cmp_en !== 1'b0 ||
-        trim !== 1'b0 || nulling !== 1'b0)
+    if (code !== c0 || null_code !== n0 || null_dac !== d0 || sat !== s0 || done !== 1'b1 ||
+        cmp_en !== 1'b0 || trim !== 1'b0 || nulling !== 1'b0)
       fail("state moved after DONE");
   endtask
 
@@ -326,7 +356,7 @@ module tb_far_sar;
   // ---- the run --------------------------------------------------------------
   initial begin
     // core_off, drift, cmp_off, even_term
-    static int offs [12][4] = '{
+    static int offs [13][4] = '{
       '{   0,    0,   0,   0},    // no offset
       '{ 100,    0,   0,   0},    // core offset nulled
       '{-180,    5,  21,   0},
@@ -338,7 +368,8 @@ module tb_far_sar;
       '{-290,    0, -10,   0},
       '{   0,  200,   0,   0},    // offset moves after the null: searches rail near the ends
       '{  30,    0, -10, -16},    // search - one code high: every tie rounds up
-      '{ -50,   37,   0,   8}
+      '{ -50,   37,   0,   8},
+      '{   0,    0,   0, -16}     // no offset, search - one code high: the tie rounds up exactly
     };
 
     // power-up: flops random, EN low with the clock running for two edges. EN held low from

@@ -6,15 +6,16 @@
 
 module tb_far_sar_reset;
 
-  localparam int NOUT = 18;
+  localparam int NOUT = 24;
 
   logic clk, en, cmp, clk_run;
-  logic [5:0] code, null_code;
+  logic [5:0] code, null_code, null_dac;
   logic nulling, done, sat, trim, ph, cmp_en;
   int unknown = 0;
   int checks  = 0;
 
-  far_sar dut (.clk, .en, .cmp, .code, .null_code, .nulling, .done, .sat, .trim, .ph, .cmp_en);
+  far_sar dut (.clk, .en, .cmp, .code, .null_code, .null_dac, .nulling, .done, .sat, .trim, .ph,
+               .cmp_en);
 
   always begin
     #500;
@@ -25,19 +26,19 @@ module tb_far_sar_reset;
   // set only at a strobe (CLK falling while CMP_EN high)
   always @(negedge clk)
     if (cmp_en === 1'b1)
-      cmp <= nulling ? (45 + (63 - 2 * int'(null_code)) * 4 > 0)
+      cmp <= nulling ? (45 + (63 - 2 * int'(null_dac)) * 4 > 0)
            : ph      ? (37 * 16 + 8 > code * 16)
            :           (code * 16 > 37 * 16 + 8);
 
   // ---- checks ---------------------------------------------------------------
   task automatic check(input string when);
     logic [NOUT-1:0] outputs;
-    outputs = {null_code, nulling, cmp_en, ph, trim, sat, done, code};
+    outputs = {null_dac, null_code, nulling, cmp_en, ph, trim, sat, done, code};
     checks++;
     for (int i = 0; i < NOUT; i++)
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
         unknown++;
-        $display("UNKNOWN t=%0t %s: output bit %0d of {null_code nulling cmp_en ph trim sat done code}",
+        $display("UNKNOWN t=%0t %s: output bit %0d of {null_dac null_code nulling cmp_en ph trim sat done code}",
                  $time, when, i);
       end
   endtask
