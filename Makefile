@@ -9,12 +9,13 @@
 #   make plots       the datasheet's plots (doc/img) from the last sign-off run
 #   make model-yield the trim's yield over 1000 model draws at ss_1v62_70C and ff_1v98_0C (runs/)
 #   make lever-table the trim's levers under mismatch, costed (runs/lever_table.txt)
+#   make temp-drift  R against temperature with the code trimmed at 27 C held (runs/temp_drift.txt)
 SHELL := /bin/bash
 .DEFAULT_GOAL := help
 PYTHON ?= python3
 
 .PHONY: help setup trim test pytest signoff dac-cell check-generated crossings plots model-yield \
-        lever-table
+        lever-table temp-drift
 
 help:
 	@sed -n 's/^#   //p' Makefile
@@ -58,6 +59,10 @@ model-yield: setup layout
 # samples of make model-yield (about 15 minutes); the record goes to runs/lever_table.txt
 lever-table: setup layout
 	$(PYTHON) tools/lever_table.py
+
+# the core rig at tt_1v80_27C, its code found at 27 C and held from 0 to 70 C (about 3 minutes)
+temp-drift: setup layout
+	$(PYTHON) tools/temp_drift.py
 
 # the datasheet's plots, from build/signoff/far/spec (run `make signoff` first); matplotlib only here
 plots:

@@ -104,3 +104,21 @@ def test_added_caps_by_node(tmp_path):
     assert caps == {"gob": pytest.approx(30e-15), "xcp_pp": pytest.approx(60e-15)}
     with pytest.raises(lt.LeverError):
         lt.added_caps(devs, gates, {"gob": "gob"}, lt.Lever("t", "t", r"xmpp", 2))
+
+
+# ---- temp_drift's reading of a sweep -------------------------------------------
+import temp_drift as td  # noqa: E402
+
+
+def test_drift_sweep_read(tmp_path):
+    v = np.linspace(-0.2, 0.2, td.POINTS)
+    p = tmp_path / "drift_0.txt"
+    p.write_text("".join(f"{a:.6e} {a / 190e3:.6e}\n" for a in v))
+    r, nl = td.r_of(p)
+    assert r == pytest.approx(190e3, rel=1e-5) and nl < 1e-5
+    p.write_text("".join(f"{a:.6e} {a / 190e3:.6e}\n" for a in v[:-1]))
+    with pytest.raises(td.DriftError):
+        td.r_of(p)
+    p.write_text("0.1 x\n")
+    with pytest.raises(Exception):
+        td.r_of(p)
