@@ -113,10 +113,11 @@ import temp_drift as td  # noqa: E402
 def test_drift_sweep_read(tmp_path):
     v = np.linspace(-0.2, 0.2, td.POINTS)
     p = tmp_path / "drift_0.txt"
-    p.write_text("".join(f"{a:.6e} {a / 190e3:.6e}\n" for a in v))
+    # wrdata's rows: the sweep variable before each vector
+    p.write_text("".join(f"{a:.6e} {a:.6e} {a:.6e} {a / 190e3:.6e}\n" for a in v))
     r, nl = td.r_of(p)
     assert r == pytest.approx(190e3, rel=1e-5) and nl < 1e-5
-    p.write_text("".join(f"{a:.6e} {a / 190e3:.6e}\n" for a in v[:-1]))
+    p.write_text("".join(f"{a:.6e} {a:.6e} {a:.6e} {a / 190e3:.6e}\n" for a in v[:-1]))
     with pytest.raises(td.DriftError):
         td.r_of(p)
     p.write_text("0.1 x\n")
