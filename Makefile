@@ -8,11 +8,12 @@
 #   make crossings   longer sweeps, outside CI; their results, failures too, go to runs/
 #   make plots       the datasheet's plots (doc/img) from the last sign-off run
 #   make model-yield the trim's yield over 1000 model draws at ss_1v62_70C (runs/model_yield.txt)
+#   make cmp-mismatch the comparator's thresholds over 60 samples, two corners (runs/cmp_mismatch.txt)
 SHELL := /bin/bash
 .DEFAULT_GOAL := help
 PYTHON ?= python3
 
-.PHONY: help setup trim test pytest signoff dac-cell check-generated crossings plots model-yield
+.PHONY: help setup trim test pytest signoff dac-cell check-generated crossings plots model-yield cmp-mismatch
 
 help:
 	@sed -n 's/^#   //p' Makefile
@@ -51,6 +52,11 @@ crossings: setup cosim layout
 # on two cores); the record, misses too, goes to runs/model_yield.txt
 model-yield: setup layout
 	$(PYTHON) tools/model_yield.py
+
+# model_err's 60 samples at ss_1v62_70C and ff_1v98_0C (about 20 minutes on two cores); the
+# comparator's thresholds, misses too, go to runs/cmp_mismatch.txt
+cmp-mismatch: setup layout
+	$(PYTHON) tools/cmp_mismatch.py
 
 # the datasheet's plots, from build/signoff/far/spec (run `make signoff` first); matplotlib only here
 plots:

@@ -70,14 +70,16 @@ XGE CLK    ENN VSS VSS VDD VDD EV  sky130_fd_sc_hd__nor2_1
 * Weak clock switch: the pair integrates over ~10 ns before the cross pair regenerates. A strong
 * one collapsed the whole latch within one edge and decided wrongly by >27 mV at ss 0 C.
 XMK LT EV VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-* lvt inputs, gates at ~1.3-1.7 V; 8 um2 each: the preamp's gain divides their offset
-XML1 PA OA LT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XML2 PB OB LT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cross-coupled pair: moderate size, L = 0.3 for matching
-XMN1 QA QB PA  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2 QB QA PB  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1 QA QB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP2 QB QA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The latch's offset reaches the inputs divided by the preamp's gain, 1.7 at ff 1.98 V 0 C (3.2 at
+* ss 1.62 V 70 C): at 0.6 um2 the cross pair alone spread the thresholds by ~55 nA sigma there.
+* lvt inputs, gates at ~1.3-1.7 V
+XML1 PA OA LT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 um2, ~1.4 mV
+XML2 PB OB LT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* cross-coupled pair
+XMN1 QA QB PA  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, ~1.7 mV
+XMN2 QB QA PB  VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP1 QA QB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 4 um2, ~2.9 mV
+XMP2 QB QA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * reset to VDD while EV = 0, outputs and the pair's drains: no memory of the last decision
 XMR1 QA EV VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMR2 QB EV VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58

@@ -39,8 +39,9 @@ end
 * ---- comparator thresholds ---------------------------------------------------
 * TRIM = 0 cuts INA and INB from the trim paths, IREF off; the test sources give each input a base
 * current and INA the difference D on top. Each run strobes in four cycles in a row, as the search
-* does, at D + 200 nA, D, D - 200 nA, D; "above" when both decisions at D are 1. 8 halvings of
-* +-128 nA: 1 nA. Print step 50 ns (the step control places the latch's edges).
+* does, at +600 nA, D, -600 nA, D, so that each decision at D follows a 1 and a 0 whatever D is;
+* "above" when both decisions at D are 1. 10 halvings of +-512 nA: 1 nA. Print step 50 ns (the step
+* control places the latch's edges).
 * Base 1 uA is search +'s operating point (YO's current on INA, IREF on INB). Base 0 leaves both
 * inputs on their pedestals only: search -'s point (IREF and YO's sink cancel on INA near the
 * decision), and the null's too (YO's current near zero on INA, nothing on INB), so the null uses
@@ -48,14 +49,19 @@ end
 alter vtr dc = 0
 alter vnu dc = 0
 alter iref dc = 0
+let cond = 600e-9
 foreach base 1e-6 0
 alter ibx dc = $base
-set lo = -128e-9
-set hi = 128e-9
-repeat 8
+set lo = -512e-9
+set hi = 512e-9
+repeat 10
   let mid = ($lo + $hi)/2
   let iin = $base + mid
   alter iax dc = $&iin
+  * Iap tops D up to the conditioning levels in the first and third cycles
+  let pa = cond - mid
+  let pc = -cond - mid
+  alter iap pwl = [ 0 0 50n 0 52n $&pa 2.1u $&pa 2.102u 0 3.1u 0 3.102u $&pc 4.1u $&pc 4.102u 0 5u 0 ]
   tran 50n 5u
   let vh = 0.5*vs
   let da = -1
@@ -71,7 +77,7 @@ repeat 8
     quit 1
   end
   if (da lt vh) | (dc gt vh)
-    echo "error: wrong decision at +-200 nA"
+    echo "error: wrong decision at +-600 nA"
     quit 1
   end
   let mid = ($lo + $hi)/2
@@ -84,8 +90,8 @@ repeat 8
 end
 let lo = $lo
 let hi = $hi
-if (lo lt -127.5e-9) | (hi gt 127.5e-9)
-  echo "error: comparator offset outside +-128 nA"
+if (lo lt -511.5e-9) | (hi gt 511.5e-9)
+  echo "error: comparator offset outside +-512 nA"
   quit 1
 end
 let off = (lo + hi)/2

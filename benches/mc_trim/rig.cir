@@ -56,10 +56,10 @@ Ry    ys2   y 1k
 * ---- comparator test currents ------------------------------------------------
 * on the comparator's side of the ammeters; zero while the tables are read, and Iap's PWL is zero at
 * t = 0, so an .op sees none of them
-* Iax: base current + the bisected difference; Iap: +200 nA before the first strobe, -200 nA before the
-* third
+* Iax: base current + the bisected difference; Iap: the conditioning steps before the first and third
+* strobes, rewritten by null.ctl for each run
 Iax   0     ca dc 0
-Iap   0     ca pwl(0 0 50n 0 52n 200n 2.1u 200n 2.102u 0 3.1u 0 3.102u -200n 4.1u -200n 4.102u 0 5u 0)
+Iap   0     ca pwl(0 0 50n 0 52n 600n 2.1u 600n 2.102u 0 3.1u 0 3.102u -600n 4.1u -600n 4.102u 0 5u 0)
 Ibx   0     cb dc 0
 
 * ---- logic levels: DC sources behind 2 kOhm into kit cells -------------------

@@ -20,10 +20,10 @@ CA    ina 0 0.2p
 CB    inb 0 0.2p
 
 * ---- test currents -----------------------------------------------------------
-* Iax: base + the bisected difference; Iap: +200 nA before the first strobe, -200 nA before the
-* third; Ibx: base
+* Iax: base + the bisected difference; Iap: the conditioning steps before the first and third
+* strobes, rewritten by cmp.ctl for each run; Ibx: base
 Iax   0 ina dc 0
-Iap   0 ina pwl(0 0 50n 0 52n 200n 2.1u 200n 2.102u 0 3.1u 0 3.102u -200n 4.1u -200n 4.102u 0 5u 0)
+Iap   0 ina pwl(0 0 50n 0 52n 600n 2.1u 600n 2.102u 0 3.1u 0 3.102u -600n 4.1u -600n 4.102u 0 5u 0)
 Ibx   0 inb dc 0
 
 * ---- CLK, CMP_EN, ON from kit buffers ----------------------------------------

@@ -51,7 +51,7 @@ tt_1v80_27C, ss_1v62_0C, ss_1v62_70C, ff_1v98_0C unless a corner is named.
 | linearity of the core alone (far_core.toml) | <= 1% FS | 0.31-0.45%, met; DRC and LVS clean, 100.8 x 120.1 um | extracted core, core_alone.sp |
 | bandwidth: \|Y\| departure up to 200 kHz, 0 and ±150 mV | <= 1 dB | 0.021-0.027 dB, met (1 dB point >= 1.18 MHz) | extracted core, core_ac.sp |
 | stability: phase margin on 1 pF | >= 60 deg | 61.7-67.9 deg, met | extracted core, core_ac.sp |
-| mismatch_trim: 30 samples at ss_1v62_70C within ±4%, linearity < 2% | >= 0.966 | 0.900 (27 of 30), **missed**: listed; the model's 1000 draws give 0.909 | extracted core, mc_trim; model, make model-yield |
+| mismatch_trim: 30 samples at ss_1v62_70C within ±4%, linearity < 2% | >= 0.966 | 0.900 (27 of 30), **missed**: listed; the model's 1000 draws give 0.912 | extracted core, mc_trim; model, make model-yield |
 | model_agreement: model's R against the transistors' | <= 1% | 0.28-0.43%, met | model against extracted core, model |
 | sar_bench: failures / cases | 0 / >= 64 | 0 / 3680, met | RTL, Verilator |
 | sar_reset: unknown outputs after reset | 0 | 0 of 139 checks, met | RTL, Icarus |
@@ -73,14 +73,14 @@ tt_1v80_27C, ss_1v62_0C, ss_1v62_70C, ff_1v98_0C unless a corner is named.
 | neg_return: R after NEG falls (own) | ±3% of 200 kOhm | 198.9-200.4 kOhm, met | extracted core, neg.sp |
 | DAC range, steps, half step, settling (own) | 0.58-0.62, 1.55-1.65 uA; 12-20 nA; 5-11 nA; <= 0.4 us | 0.598-0.604, 1.589-1.604 uA; 15.7-15.9 nA; 8.9-9.0 nA; 0.057-0.072 us, met | schematic, dac.sp |
 | offset null: step, range, steps, mid codes, output resistance, settling, supply (own) | 12.5 nA ±10%; ±31.5 u ±10%; 0.75-1.25 u; ±u/2 within u; >= 1 GOhm; <= 0.4 us; <= 1 uA | 12.44-12.49 nA; ±392-393 nA; 0.999-1.000 u; ±0.50 u; 2.5-4.2 GOhm; 0.10-0.18 us; 0.97 uA, met | schematic, null.sp |
-| comparator offset, resolution (own) | ±10 nA; right at ±8 nA | -0.5 to 0.5 nA; right, met (nominal devices; under mismatch it is listed) | schematic, cmp.sp |
+| comparator offset, resolution (own) | ±10 nA; right at ±8 nA | -0.5 to 0.5 nA; right, met (nominal devices; under mismatch it is listed, runs/cmp_mismatch.txt) | schematic, cmp.sp |
 
 Under mismatch (mc_trim, the sign-off's 30 samples at ss_1v62_70C, extracted core): the untrimmed
 resistor at code 32 is 222 kOhm mean with 8.6 kOhm sigma (204.5-234.5 kOhm); its offset current at
 v = 0 has a sigma of 145 nA before the null and 99 nA after the null and the trim (about 20 mV at the
 terminals); R after trim is 200.0 kOhm mean with 2.1% sigma (191.2-209.4 kOhm); linearity 1.08% mean,
 2.44% worst. 13 samples end with a search at code 63 (SAT raised), 12 of them with R within ±4%. The
-model's 1000 draws (runs/model_yield.txt) give a yield of 0.909, R after trim 201.1 kOhm mean with 4.3
+model's 1000 draws (runs/model_yield.txt) give a yield of 0.912, R after trim 201.0 kOhm mean with 4.3
 kOhm sigma.
 
 The sign-off run ends SIGNOFF OPEN for far (everything that failed is on the pending list) and SIGNOFF

@@ -168,8 +168,8 @@ model's 1000 draws (below) scaled to 30.
 ![R after trim, 30 mismatch samples at ss_1v62_70C](img/mismatch_r.png)
 
 The trim's yield was also taken over 1000 draws of the model's parameters at ss_1v62_70C, a record
-too long for CI (`make model-yield`, tools/model_yield.py, written to runs/model_yield.txt on
-2026-12-25). Each block's parameters (the squarer's slope and offset, the DAC's weights, the
+too long for CI (tools/model_yield.py, written to runs/model_yield.txt on 2026-12-26 from the block
+samples of `make cmp-mismatch` at that corner). Each block's parameters (the squarer's slope and offset, the DAC's weights, the
 square-root and current-pass gain, offset and bend at codes 8, 32 and 56 for each output, the null
 DAC's steps, the comparator's thresholds) are drawn from a normal distribution with the mean and
 covariance of 60 fixed-seed mismatch samples of their block benches (model_err, seeds 1-60); the
@@ -179,17 +179,38 @@ model's draws with the transistors' samples.
 
 | figure | model, 1000 draws | transistors, 30 samples |
 |---|---|---|
-| share within ±4% with linearity < 2% | 0.909 (0.890-0.925 at 95%) | 0.900 |
-| misses on R, on linearity | 74, 19 | 2, 1 |
-| R after trim, mean and sigma (kOhm) | 201.1, 4.3 | 200.0, 4.2 |
+| share within ±4% with linearity < 2% | 0.912 (0.893-0.928 at 95%) | 0.900 |
+| misses on R, on linearity | 70, 20 | 2, 1 |
+| R after trim, mean and sigma (kOhm) | 201.0, 4.3 | 200.0, 4.2 |
 | linearity after trim, mean (% FS) | 0.94 | 1.08 |
 | untrimmed offset at X, code 32, sigma (nA) | 164 | 145 |
-| offset after trim at X, sigma (nA) | 119 | 99 |
-| a search at code 63 | 30% | 13 of 30 |
+| offset after trim at X, sigma (nA) | 118 | 99 |
+| a search at code 63 | 31% | 13 of 30 |
 
 Both miss the specification's 0.966 at this corner, and the two agree within the samples' spread
-(the record gives 0.52 for the chance of 27 or fewer of 30 at the model's yield). The model applied
-to its own 60 block samples passes 55 of them.
+(the record gives 0.50 for the chance of 27 or fewer of 30 at the model's yield). The model applied
+to its own 60 block samples passes 56 of them.
+
+The comparator's thresholds under mismatch were taken over model_err's 60 fixed-seed samples at
+ss_1v62_70C and ff_1v98_0C (`make cmp-mismatch`, tools/cmp_mismatch.py, written to
+runs/cmp_mismatch.txt on 2026-12-26). Each threshold is bisected over ±512 nA to 1 nA, every decision
+following a strobe at +600 nA and one at −600 nA. th+ is taken with 1 uA on both inputs (search +),
+th− with the pedestals only (search − and the null). The null absorbs th−, so R carries
+(th+ − th−)/2. Every sample was measured at both corners. The following table gives the spread.
+
+| figure (nA) | corner | mean | sigma | min | max |
+|---|---|---|---|---|---|
+| th+ | ss_1v62_70C | −2.4 | 27.2 | −74.5 | 70.5 |
+| th− | ss_1v62_70C | −0.9 | 21.2 | −61.5 | 55.5 |
+| (th+ − th−)/2 | ss_1v62_70C | −0.8 | 3.3 | −7.0 | 7.5 |
+| th+ | ff_1v98_0C | −1.0 | 39.1 | −89.5 | 95.5 |
+| th− | ff_1v98_0C | 0.2 | 29.7 | −73.5 | 73.5 |
+| (th+ − th−)/2 | ff_1v98_0C | −0.6 | 5.0 | −10.5 | 11.0 |
+
+The thresholds are widest at ff_1v98_0C, where the preamplifier's triode loads have their lowest
+resistance and the latch's own offset is divided by the smallest gain. The thresholds stay above the
+1% (10 nA) aim and are listed in `signoff/pending`, but the part that R carries is 5.0 nA sigma at
+most, about 0.25% of R.
 
 ## 6 Noise
 
