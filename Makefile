@@ -10,12 +10,13 @@
 #   make model-yield the trim's yield over 1000 model draws at ss_1v62_70C and ff_1v98_0C (runs/)
 #   make lever-table the trim's levers under mismatch, costed (runs/lever_table.txt)
 #   make temp-drift  R against temperature with the code trimmed at 27 C held (runs/temp_drift.txt)
+#   make cmp-mismatch the comparator's thresholds over 60 samples, two corners (runs/cmp_mismatch.txt)
 SHELL := /bin/bash
 .DEFAULT_GOAL := help
 PYTHON ?= python3
 
 .PHONY: help setup trim test pytest signoff dac-cell check-generated crossings plots model-yield \
-        lever-table temp-drift
+        lever-table temp-drift cmp-mismatch
 
 help:
 	@sed -n 's/^#   //p' Makefile
@@ -63,6 +64,11 @@ lever-table: setup layout
 # the core rig at tt_1v80_27C, its code found at 27 C and held from 0 to 70 C (about 3 minutes)
 temp-drift: setup layout
 	$(PYTHON) tools/temp_drift.py
+
+# model_err's 60 samples at ss_1v62_70C and ff_1v98_0C (about 20 minutes on two cores); the
+# comparator's thresholds, misses too, go to runs/cmp_mismatch.txt
+cmp-mismatch: setup layout
+	$(PYTHON) tools/cmp_mismatch.py
 
 # the datasheet's plots, from build/signoff/far/spec (run `make signoff` first); matplotlib only here
 plots:

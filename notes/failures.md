@@ -271,3 +271,22 @@ Each failure met while designing, with its cause and fix. Runs are schematic unl
 - **noise_model's figures were refused by the sign-off:** the bench ran on the schematic cells and
   never read the netlist it was given. Fix: the code and the .noise reference come from the
   signed-off netlist, the device groups' operating points from the schematic cells at that code.
+
+
+## Revision 4: the trim's levers under mismatch
+
+- **far_dac's reference and groups drew one unit's mismatch:** `m=63` without `mult` gives the
+  63-unit diode the threshold spread of one 4 um² device, about 4.5% of IO on both outputs. Fix:
+  tools/gen_far_dac.py writes mult = m on every multi-unit device. The model's yield moved little
+  (0.909 to 0.913 at ss_1v62_70C): the common part of IO is trimmed out, so it mattered only at
+  the DAC's ends.
+- **The null rescale did not fit the flow's die:** its table and multiplier took far_sar from 2286
+  to 3993 um², 103% of the 66 x 66 um core, and global placement stopped (GPL-0301). Fix: a
+  100 x 100 um die (core 90 x 90 um, about 50% full).
+- **The lever table's copies of the core_ac run found no control file:** the deck sources
+  benches/inc/find_code.ctl by a path from the project's root, which the copied folder lacks. Fix:
+  the copy's deck takes the file by its full path and gets the project's .spiceinit.
+- **The area levers on the X/Y-only devices do not fit the phase margin:** from the lever table
+  (runs/lever_table.txt), four times the area of the T_OUT copies costs 7.8 deg on the extracted
+  core (61.7 to 53.9, limit 60) and four times the replicas' 10.4 deg, for an X/Y spread cut only by
+  0.85 and 0.94; the current-pass mirrors at twice their area cost 1.1 deg for 0.92. None was built.
