@@ -8,11 +8,14 @@
 #   make crossings   longer sweeps, outside CI; their results, failures too, go to runs/
 #   make plots       the datasheet's plots (doc/img) from the last sign-off run
 #   make model-yield the trim's yield over 1000 model draws at ss_1v62_70C (runs/model_yield.txt)
+#   make mc-trim-ff  mc_trim's 30 samples at ff_1v98_0C, recorded (runs/mc_trim_ff_1v98_0C.txt)
+#   make mc-trim-ss  the same at ss_1v62_70C (runs/mc_trim_ss_1v62_70C.txt)
 SHELL := /bin/bash
 .DEFAULT_GOAL := help
 PYTHON ?= python3
 
-.PHONY: help setup trim test pytest signoff dac-cell check-generated crossings plots model-yield
+.PHONY: help setup trim test pytest signoff dac-cell check-generated crossings plots model-yield \
+        mc-trim-ff mc-trim-ss
 
 help:
 	@sed -n 's/^#   //p' Makefile
@@ -51,6 +54,14 @@ crossings: setup cosim layout
 # on two cores); the record, misses too, goes to runs/model_yield.txt
 model-yield: setup layout
 	$(PYTHON) tools/model_yield.py
+
+# mc_trim's fixed-seed samples at one corner, two at a time; the record, misses too, goes to runs/
+JOBS ?= 2
+mc-trim-ff: setup cosim layout
+	$(PYTHON) tools/mc_trim_record.py ff_1v98_0C --samples 30 -j $(JOBS)
+
+mc-trim-ss: setup cosim layout
+	$(PYTHON) tools/mc_trim_record.py ss_1v62_70C --samples 30 -j $(JOBS)
 
 # the datasheet's plots, from build/signoff/far/spec (run `make signoff` first); matplotlib only here
 plots:

@@ -1,21 +1,26 @@
 # ============================================================================
 # mc_trim.py                 figures of one mismatch trim sample
 # ============================================================================
-"""Parses what benches/mc_trim's three ngspice runs print and write, and gives a sample's figures.
+"""Parses what benches/mc_trim's ngspice session prints and writes, predicts the sample's codes and
+gives its figures.
 
-Table currents are in A, read at the ammeters between far_trimsw and far_cmp, positive into the
-comparator. The offsets at three codes are I(X) where V(X) = V(Y); the offsets before and after trim
-are the intercepts of the +-200 mV line fits that give R. A sample passes when |R/200 kOhm - 1| <= 4%
-and the linearity is under 2% of full scale.
+Currents are in A, read at the ammeters between far_trimsw and far_cmp (positive into the
+comparator), into the core's IO_A and IO_B, and out of far_null into XO and YO. The offsets at three
+codes are I(X) where V(X) = V(Y); the offsets before and after trim are the intercepts of the
++-200 mV line fits that give R. A sample passes when |R/200 kOhm - 1| <= 4% and the linearity is
+under 2% of full scale.
 """
 from __future__ import annotations
 
 import math
 import re
+from dataclasses import dataclass
 
-from meas.fit import MeasureError, line_fit
+import numpy as np
+
+from meas.fit import MeasureError, line_fit, read_columns
 from meas.satmargin import extracted_exclusions, worst
-from meas.search import CODE_MAX, NCODES, SearchResult, null_search, search_diff
+from meas.search import BITS, CODE_MAX, SearchResult, null_search, trim
 
 # ---- limits and settings -----------------------------------------------------
 R_TARGET = 200e3       # ohm
@@ -24,7 +29,7 @@ NONLIN_MAX_PCT = 2.0   # nonlin < 2 % of full scale
 SPAN = 0.2             # V, the fit's span
 OFFSET_CODES = (8, 32, 56)
 CORE_PREFIX = "m.xcore."   # the core's devices in ngspice's show table
-# two runs of one sample agree within 0.1 nA; a new draw moves them by nA
+# the rig at the predicted codes agrees with the prediction within 0.1 nA; a new draw moves it by nA
 REPEAT_ATOL = 1e-10
 
 
@@ -92,77 +97,279 @@ def parse_rows(text: str, tag: str) -> dict[tuple[int, int], tuple[float, float]
     return rows
 
 
-# ---- run 1: the null table ---------------------------------------------------
+# ---- the null state and the null's parameters --------------------------------
 
-def parse_null(text: str):
-    """The null table: (d_null, rows), d = I(INA) - I(INB) at each null code (A), and the raw rows."""
-    rows = parse_null_rows(text, "ntab")
-    missing = [n for n in range(NCODES) if n not in rows]
+NULL_CODES = (0, 1, 2, 4, 8, 16, 32)   # null code 0 and each bit alone
+DAC_CODES = (0, 1, 2, 4, 8, 16, 32)    # resistor code 0 and each bit alone
+HOLD = 32                              # resistor code of the core's sweeps
+
+
+def _bits(code: int) -> list[int]:
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= CODE_MAX:
+        raise MeasureError(f"code {code!r} out of range")
+    return [(code >> k) & 1 for k in range(BITS)]
+
+
+def _binary(base, weights, code: int):
+    """base + the weights of the set bits, for each column of base."""
+    bits = _bits(code)
+    return tuple(base[s] + sum(b * w[s] for b, w in zip(bits, weights)) for s in range(len(base)))
+
+
+@dataclass(frozen=True)
+class NullState:
+    """The null state at resistor code 32 (A): (I(INA), I(INB)) and the null's currents into XO and YO,
+    each as its value at null code 0 plus a weight a bit. The rows at INA carry what the null's current
+    does there, through the core's and the null's output conductance."""
+    rows0: tuple[float, float]
+    row_weights: tuple[tuple[float, float], ...]
+    base: tuple[float, float]
+    weights: tuple[tuple[float, float], ...]
+
+    def current(self, n: int) -> tuple[float, float]:
+        """The null's currents into XO and YO at null code n."""
+        return _binary(self.base, self.weights, n)
+
+    def rows(self, n: int) -> tuple[float, float]:
+        """(I(INA), I(INB)) in the null state at null code n."""
+        return _binary(self.rows0, self.row_weights, n)
+
+    def d(self, n: int) -> float:
+        ina, inb = self.rows(n)
+        return ina - inb
+
+
+def parse_null_state(text: str) -> NullState:
+    """Lines "nullstate N I_INA I_INB I_NX I_NY" at NULL_CODES; a missing, repeated or garbled row
+    fails."""
+    rows: dict[int, tuple[float, ...]] = {}
+    for k, line in enumerate(text.splitlines(), 1):
+        f = line.split()
+        if not f or f[0] != "nullstate":
+            continue
+        if len(f) != 6:
+            raise MeasureError(f"line {k}: expected 'nullstate N I_INA I_INB I_NX I_NY', got {line!r}")
+        n = _int(f[1], f"line {k}")
+        if n not in NULL_CODES or n in rows:
+            raise MeasureError(f"line {k}: null code {n} unexpected or given twice")
+        rows[n] = tuple(_num(x, f"line {k}") for x in f[2:])
+    missing = [n for n in NULL_CODES if n not in rows]
     if missing:
-        raise MeasureError(f"null table: {len(missing)} codes missing, first {missing[0]}")
-    d_null = [rows[n][0] - rows[n][1] for n in range(NCODES)]
-    if not d_null[0] > d_null[-1]:
-        raise MeasureError(f"null table: d does not fall from code 0 ({d_null[0]:.4g} A) "
-                           f"to 63 ({d_null[-1]:.4g} A)")
-    return d_null, rows
+        raise MeasureError(f"null state: codes {missing} missing")
+
+    def split(cols):
+        base = tuple(rows[0][c] for c in cols)
+        return base, tuple(tuple(rows[1 << k][c] - rows[0][c] for c in cols) for k in range(BITS))
+
+    state = NullState(*split((0, 1)), *split((2, 3)))
+    if not state.d(0) > state.d(CODE_MAX):
+        raise MeasureError(f"null state: d does not fall from code 0 ({state.d(0):.4g} A) to 63 "
+                           f"({state.d(CODE_MAX):.4g} A)")
+    return state
 
 
-def null_code(null_table, th_minus: float) -> int:
-    """The null search on the table, at the comparator's threshold with both inputs on their
-    pedestals only."""
-    return null_search(null_table[0], _num(th_minus, "cmp_offset_minus"))
+# ---- the DAC's parameters ----------------------------------------------------
+
+@dataclass(frozen=True)
+class Dac:
+    """far_dac's outputs into IO_A and IO_B (A): the fixed part, a weight a bit, the half step."""
+    fixed: tuple[float, float]
+    weights: tuple[tuple[float, float], ...]
+    half: tuple[float, float]
+
+    def current(self, code: int, dh: int = 0) -> tuple[float, float]:
+        if dh not in (0, 1):
+            raise MeasureError(f"half step {dh!r} out of range")
+        io_a, io_b = _binary(self.fixed, self.weights, code)
+        return io_a + dh * self.half[0], io_b + dh * self.half[1]
 
 
-def check_null_repeat(text2: str, null_table, n: int) -> None:
-    """Run 2's null row at code n must equal run 1's (same seed, same draws)."""
-    rows = parse_null_rows(text2, "nchk")
-    if set(rows) != {n}:
-        raise MeasureError(f"null repeat: codes {sorted(rows)} read, [{n}] expected")
-    _same("null repeat", f"code {n}", rows[n], null_table[1][n])
-
-
-# ---- run 2: the search tables ------------------------------------------------
-
-def parse_tables(text: str):
-    """The search tables: (d_plus, d_minus, rows), d = I(INA) - I(INB) at each code (A) in search +
-    and search -, and the raw rows {(ph, code): (i_ina, i_inb)}."""
-    rows = parse_rows(text, "tab")
-    missing = [(p, c) for p in (0, 1) for c in range(NCODES) if (p, c) not in rows]
+def parse_dac(text: str):
+    """Lines "dac DH CODE I_IOA I_IOB I_INA I_INB": DH 0 at DAC_CODES, DH 1 at code 0. Returns (Dac,
+    {code: (i_ioa, i_iob, i_ina, i_inb)} at DH 0); a missing, repeated or garbled row fails."""
+    rows: dict[tuple[int, int], tuple[float, ...]] = {}
+    for k, line in enumerate(text.splitlines(), 1):
+        f = line.split()
+        if not f or f[0] != "dac":
+            continue
+        if len(f) != 7:
+            raise MeasureError(f"line {k}: expected 'dac DH CODE I_IOA I_IOB I_INA I_INB', got {line!r}")
+        key = (_int(f[1], f"line {k}"), _int(f[2], f"line {k}"))
+        if key in rows or not (key[0] == 0 and key[1] in DAC_CODES or key == (1, 0)):
+            raise MeasureError(f"line {k}: half step {key[0]} code {key[1]} unexpected or given twice")
+        rows[key] = tuple(_num(x, f"line {k}") for x in f[3:])
+    missing = [(0, c) for c in DAC_CODES if (0, c) not in rows] + ([] if (1, 0) in rows else [(1, 0)])
     if missing:
-        raise MeasureError(f"tables: {len(missing)} entries missing, first {missing[0]}")
-    d_plus = [rows[(0, c)][0] - rows[(0, c)][1] for c in range(NCODES)]
-    d_minus = [rows[(1, c)][0] - rows[(1, c)][1] for c in range(NCODES)]
-    if max(rows[(0, c)][0] for c in range(NCODES)) <= 0:
-        raise MeasureError("tables: no current from YO in search +")
-    if max(rows[(0, c)][1] for c in range(NCODES)) <= 0:
-        raise MeasureError("tables: no reference current in search +")
-    return d_plus, d_minus, rows
+        raise MeasureError(f"DAC: rows {missing} missing")
+    fixed = rows[(0, 0)][:2]
+    weights = tuple(tuple(rows[(0, 1 << k)][s] - fixed[s] for s in (0, 1)) for k in range(BITS))
+    half = tuple(rows[(1, 0)][s] - fixed[s] for s in (0, 1))
+    for s, name in ((0, "IO_A"), (1, "IO_B")):
+        if not min(fixed[s], half[s], *(w[s] for w in weights)) > 0:
+            raise MeasureError(f"DAC: {name} has a part that is not a positive current")
+    return Dac(fixed, weights, half), {c: rows[(0, c)] for c in DAC_CODES}
 
 
-def trim_result(tables, th_plus: float, th_minus: float, null: int) -> SearchResult:
-    """The two searches and the mean as far_sar reaches them, after the null at code null."""
-    return search_diff(tables[0], tables[1], _num(th_plus, "cmp_offset_plus"),
-                       _num(th_minus, "cmp_offset_minus"), null_code=null)
+# ---- the core's sweeps -------------------------------------------------------
+
+def interpolate(x, y, xq: float) -> float:
+    """y at xq, by the cubic through the four points of x (strictly rising) nearest xq; xq outside
+    x fails."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 4 or len(x) != len(y):
+        raise MeasureError(f"interpolation: {len(x)} abscissae against {len(y)} values, 4 or more needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("interpolation: a value is not finite")
+    if not np.all(np.diff(x) > 0):
+        raise MeasureError("interpolation: abscissae do not rise")
+    if not x[0] <= xq <= x[-1]:
+        raise MeasureError(f"interpolation: {xq:.6g} outside {x[0]:.6g} .. {x[-1]:.6g}")
+    k = int(np.clip(np.searchsorted(x, xq) - 2, 0, len(x) - 4))
+    xs, ys = x[k:k + 4], y[k:k + 4]
+    out = 0.0
+    for j in range(4):
+        w = 1.0
+        for m in range(4):
+            if m != j:
+                w *= (xq - xs[m]) / (xs[j] - xs[m])
+        out += w * ys[j]
+    return float(out)
 
 
-# ---- run 3: repeat, sweeps, margins ------------------------------------------
+@dataclass(frozen=True)
+class Sweep:
+    """One sweep of the test source beside the DAC: the test current and I(IO_A), I(IO_B), I(INA),
+    I(INB) at each point (A)."""
+    test: np.ndarray
+    io_a: np.ndarray
+    io_b: np.ndarray
+    ina: np.ndarray
+    inb: np.ndarray
 
-def _same(what: str, where: str, got, want) -> None:
-    (ra, rb), (a, b) = got, want
-    if abs(ra - a) > REPEAT_ATOL or abs(rb - b) > REPEAT_ATOL:
-        raise MeasureError(f"{what}: {where}: ({ra:.6e}, {rb:.6e}) A now against ({a:.6e}, {b:.6e}) A "
-                           f"before")
+
+# the held input, and the sweeps where they meet, agree within 0.1 nA
+HELD_SPREAD = 1e-10
 
 
-def check_repeat(text3: str, tables, code: int) -> None:
-    """Run 3's table rows at the trimmed code must equal run 2's."""
-    rows = parse_rows(text3, "chk")
-    want = {(0, code): tables[2][(0, code)], (1, code): tables[2][(1, code)]}
-    if set(rows) != set(want):
-        raise MeasureError(f"repeat: rows {sorted(rows)} read, {sorted(want)} expected")
-    for key, w in want.items():
-        _same("repeat", f"phase {key[0]} code {code}", rows[key], w)
+def load_sweep(path, common: bool, points: int) -> Sweep:
+    """A sweep file with its number of points: IO_A alone (common False) or IO_A and IO_B together.
+    The test current and the swept inputs must rise; IO_B, when held, stays within HELD_SPREAD."""
+    cols = read_columns(path, 5)
+    for c in cols:
+        if len(c) != points:
+            raise MeasureError(f"{path}: {len(c)} points, expected {points}")
+        if not np.all(np.isfinite(c)):
+            raise MeasureError(f"{path}: a value is not finite")
+    s = Sweep(*cols)
+    for name, col in (("test current", s.test), ("IO_A", s.io_a)) + ((("IO_B", s.io_b),) if common else ()):
+        if not np.all(np.diff(col) > 0):
+            raise MeasureError(f"{path}: {name} does not rise")
+    if not common and np.ptp(s.io_b) > HELD_SPREAD:
+        raise MeasureError(f"{path}: the held IO_B moves by {np.ptp(s.io_b):.3g} A")
+    return s
 
+
+class Prediction:
+    """I(INA) and I(INB) in each search, from the DAC's parameters and the core's sweeps at resistor
+    code HOLD and the null's code, and the null's parameters for another null code.
+
+    With x, y the steps of IO_A and IO_B from the held point and m = (x + y)/2, the common sweep gives
+    I_ab(m) = I(m, m) and the sweep of IO_A alone I_a(x) = I(x, 0). Since x and y differ by the DAC's
+    A/B mismatch only, the cross term of x and y is taken from the common sweep and their difference
+    from the slopes:
+      I(x, y) = I_ab(m) + (x - m) (2 I_a'(m) - I_ab'(m))
+    and a null code n other than the sweeps' adds I_null,YO(n) - I_null,YO(null) on INA.
+    """
+
+    SLOPE_STEP = 5e-9   # A, half the span of the slopes' differences
+
+    def __init__(self, null: NullState, dac: Dac, sweeps: dict, null_code: int):
+        self.null = null
+        self.dac = dac
+        self.sweeps = sweeps
+        self.null_code = null_code
+        sa = sweeps[(0, "a")]
+        self.a0 = float(np.mean(sa.io_a - sa.test))
+        self.b0 = float(np.mean(sa.io_b))
+        for ph in (0, 1):
+            sa, sab = sweeps[(ph, "a")], sweeps[(ph, "ab")]
+            at_a = [interpolate(sa.io_a - self.a0, y, 0.0) for y in (sa.ina, sa.inb)]
+            at_ab = [interpolate(self._m(sab), y, 0.0) for y in (sab.ina, sab.inb)]
+            for u, v in zip(at_a, at_ab):
+                if abs(u - v) > HELD_SPREAD:
+                    raise MeasureError(f"phase {ph}: the two sweeps disagree at the held code: "
+                                       f"{u:.6e} against {v:.6e} A")
+
+    def _m(self, s: Sweep):
+        return 0.5 * ((s.io_a - self.a0) + (s.io_b - self.b0))
+
+    def _at(self, ph: int, column: str, x: float, y: float) -> float:
+        sa, sab = self.sweeps[(ph, "a")], self.sweeps[(ph, "ab")]
+        ya, yab = getattr(sa, column), getattr(sab, column)
+        xa, m_ab = sa.io_a - self.a0, self._m(sab)
+        m, h = 0.5 * (x + y), self.SLOPE_STEP
+        slope_a = (interpolate(xa, ya, m + h) - interpolate(xa, ya, m - h)) / (2 * h)
+        slope_ab = (interpolate(m_ab, yab, m + h) - interpolate(m_ab, yab, m - h)) / (2 * h)
+        return interpolate(m_ab, yab, m) + (x - m) * (2 * slope_a - slope_ab)
+
+    def rows(self, ph: int, code: int, n: int) -> tuple[float, float]:
+        """(I(INA), I(INB)) in search + (ph 0) or search - (ph 1)."""
+        if ph not in (0, 1):
+            raise MeasureError(f"phase {ph} out of range")
+        a, b = self.dac.current(code)
+        x, y = a - self.a0, b - self.b0
+        ina = self._at(ph, "ina", x, y) + self.null.current(n)[1] - self.null.current(self.null_code)[1]
+        return ina, self._at(ph, "inb", x, y)
+
+    def d(self, ph: int, code: int, n: int) -> float:
+        ina, inb = self.rows(ph, code, n)
+        return ina - inb
+
+    def d_null(self, n: int) -> float:
+        return self.null.d(n)
+
+
+def null_code(null: NullState, th_minus: float) -> int:
+    """The null's code (meas/search.py), which the core's sweeps then hold."""
+    return null_search(null.d, _num(th_minus, "cmp_offset_minus"))
+
+
+def predict_trim(pred, th_plus: float, th_minus: float) -> SearchResult:
+    """far_sar's trim (meas/search.py) on the predicted currents."""
+    return trim(pred.d_null, pred.d, _num(th_plus, "cmp_offset_plus"), _num(th_minus, "cmp_offset_minus"))
+
+
+# ---- the repeat --------------------------------------------------------------
+
+def repeat_codes(result: SearchResult) -> tuple[list[int], list[int]]:
+    """Codes of the repeat: search + at c+ and the code, search - at c- and the code."""
+    return sorted({result.c_plus, result.code}), sorted({result.c_minus, result.code})
+
+
+def check_repeat(text: str, pred, result: SearchResult) -> float:
+    """The rig's rows at the predicted codes ("nchk N ...", "chk PH CODE ...") against the prediction.
+    Returns the largest difference (A); over REPEAT_ATOL, or a row missing, fails with every row."""
+    null_rows = parse_null_rows(text, "nchk")
+    rows = parse_rows(text, "chk")
+    plus, minus = repeat_codes(result)
+    want = {(0, c) for c in plus} | {(1, c) for c in minus}
+    if set(null_rows) != {result.null_code} or set(rows) != want:
+        raise MeasureError(f"repeat: null rows {sorted(null_rows)} and rows {sorted(rows)} read, "
+                           f"[{result.null_code}] and {sorted(want)} expected")
+    table = [("null", result.null_code, null_rows[result.null_code], pred.null.rows(result.null_code))]
+    table += [(f"phase {ph}", c, rows[(ph, c)], pred.rows(ph, c, result.null_code))
+              for ph, c in sorted(want)]
+    largest = max(max(abs(g - w) for g, w in zip(rig, predicted)) for _, _, rig, predicted in table)
+    if largest > REPEAT_ATOL:
+        lines = [f"  {what} code {c}: rig ({g[0]:.6e}, {g[1]:.6e}) A, predicted ({w[0]:.6e}, "
+                 f"{w[1]:.6e}) A" for what, c, g, w in table]
+        raise MeasureError(f"repeat: {largest * 1e9:.3f} nA from the prediction, over "
+                           f"{REPEAT_ATOL * 1e9:.1f} nA\n" + "\n".join(lines))
+    return largest
+
+
+# ---- sweeps at the trimmed code, margins -------------------------------------
 
 def offset_at_zero(v, i) -> float:
     """I(X) at V(X) = V(Y), interpolated between the nearest points either side of v = 0 (A)."""
@@ -192,13 +399,17 @@ def sample_figures(result: SearchResult, th_plus: float, th_minus: float, sweep,
                    offsets: dict, sat_min: float) -> dict[str, float]:
     """Every figure of one sample.
 
-    sweep, untrimmed: (v, i) over +-200 mV at the trimmed codes and in the reset state;
-    offsets: {(code, "reset" | "null"): (v, i)} about v = 0 at each of OFFSET_CODES, null code 32 and
-    the null's result; sat_min: least saturation margin at the trimmed code (V).
+    sweep: (v, i_x, i_y) over +-200 mV at the trimmed codes, i_x into X and i_y out of Y; untrimmed:
+    (v, i_x) in the reset state; offsets: {(code, "reset" | "null"): (v, i)} about v = 0 at each of
+    OFFSET_CODES, null code 32 and the null's result; sat_min: least saturation margin at the trimmed
+    code (V). The pass stays with X.
     """
     if result.null_code is None:
         raise MeasureError("the searches ran without a null code")
-    r, i0, nl = line_fit(*sweep, span=SPAN)
+    if len(sweep) != 3:
+        raise MeasureError(f"sweep: {len(sweep)} columns, expected V, I(X), I(Y)")
+    r, i0, nl = line_fit(sweep[0], sweep[1], span=SPAN)
+    r_y, i0_y, nl_y = line_fit(sweep[0], sweep[2], span=SPAN)
     r_un, i0_un, _ = line_fit(*untrimmed, span=SPAN)
     err = (r / R_TARGET - 1) * 100
     nl_pct = nl * 100
@@ -223,6 +434,10 @@ def sample_figures(result: SearchResult, th_plus: float, th_minus: float, sweep,
         "err_pct": err,
         "nonlin_pct": nl_pct,
         "offset_trim_na": i0 * 1e9,
+        "r_y_kohm": r_y / 1e3,
+        "err_y_pct": (r_y / R_TARGET - 1) * 100,
+        "nonlin_y_pct": nl_y * 100,
+        "offset_trim_y_na": i0_y * 1e9,
         "sat_min_mv": _num(sat_min, "sat_min") * 1e3,
         "pass": 1 if abs(err) <= ERR_MAX_PCT and nl_pct < NONLIN_MAX_PCT else 0,
     })

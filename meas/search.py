@@ -153,6 +153,22 @@ def search_diff(d_plus: Currents, d_minus: Currents, th_plus: float = 0.0,
     return SearchResult(cp, cm, code, saturated(cp, cm, code, null_code), null_code)
 
 
+# ---- the whole trim -----------------------------------------------------------
+
+def trim(d_null: Currents, d_search: Callable[[int, int, int], float], th_plus: float = 0.0,
+         th_minus: float = 0.0) -> SearchResult:
+    """far_sar's sequence: the null at resistor code MID against th_minus, then search + and search -
+    at the null's code, and their mean.
+
+    d_null(n): I(INA) - I(INB) in the null state at null code n (A).
+    d_search(phase, code, null): I(INA) - I(INB) in search + (phase 0) or search - (phase 1) at that
+    resistor code and null code (A).
+    """
+    n = null_search(d_null, th_minus)
+    return search_diff(lambda c: d_search(0, c, n), lambda c: d_search(1, c, n), th_plus, th_minus,
+                       null_code=n)
+
+
 # ---- tables from files -------------------------------------------------------
 
 def load_table(path: Union[str, Path]) -> list[float]:

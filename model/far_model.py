@@ -40,7 +40,7 @@ from typing import Mapping, Sequence
 import numpy as np
 
 from meas.fit import MeasureError, line_fit
-from meas.search import null_search, search_diff
+from meas.search import trim
 
 BITS = 6
 CODE_MAX = (1 << BITS) - 1
@@ -511,10 +511,14 @@ def emulate_trim(b: Blocks, i_ref: float = I_REF, v_trim: float = V_TRIM) -> Tri
     d_null = pin_current(b, "y", 0.0, NULL_AT, codes)
     if not d_null[0] > d_null[-1]:
         raise ModelError("null: the current at INA does not fall from null code 0 to 63")
-    n = null_search(list(d_null), b.th_minus)
-    d_plus = pin_current(b, "y", v_trim, codes, n) - ref
-    d_minus = ref + pin_current(b, "y", -v_trim, codes, n)
-    s = search_diff(list(d_plus), list(d_minus), b.th_plus, b.th_minus, null_code=n)
+
+    def d_search(phase: int, code: int, null: int) -> float:
+        if phase == 0:
+            return float(pin_current(b, "y", v_trim, code, null)) - ref
+        return ref + float(pin_current(b, "y", -v_trim, code, null))
+
+    s = trim(list(d_null), d_search, b.th_plus, b.th_minus)
+    n = s.null_code
     v = np.linspace(-SPAN, SPAN, TRIM_POINTS)
     i = pin_current(b, "x", v, s.code, n, dh=1)
     try:

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas.search import (NCODES, load_table, mean_code, null_search, saturated, search,  # noqa: E402
-                         search_diff)
+                         search_diff, trim)
 
 LSB = 16e-9      # A per code step near 1 uA
 IREF = 1.0e-6
@@ -395,3 +395,26 @@ def test_search_diff_sat_rule():
     assert (r.c_plus, r.c_minus, r.code, r.sat) == (30, 0, 15, True)
     with pytest.raises(ValueError):
         search_diff(dp, dm, null_code=64)
+
+
+def test_trim_runs_the_null_then_both_searches_at_its_code():
+    # null: d falls 10 nA a code through zero at 40.5; each search's d moves 5 nA a code and 10 nA a
+    # null code, so the searches see the null's code
+    d_null = [(40.5 - n) * 10e-9 for n in range(NCODES)]
+    seen = set()
+
+    def d_search(phase, code, null):
+        seen.add(null)
+        d = (code - 20.5) * 5e-9 + (null - 40) * 10e-9
+        return d if phase == 0 else -d
+
+    r = trim(d_null, d_search, 0.0, 0.0)
+    assert r.null_code == null_search(d_null, 0.0) == 40 and seen == {40}
+    assert (r.c_plus, r.c_minus, r.code, r.sat) == (20, 20, 20, False)
+    # th- moves the null by its size in codes, and both searches follow the null's current
+    r = trim(d_null, d_search, 0.0, 20e-9)
+    assert r.null_code == 38 and seen == {40, 38}
+    assert (r.c_plus, r.c_minus, r.code) == (24, 20, 22)
+    with pytest.raises(ValueError):
+        trim(d_null[:-1], d_search)
+

@@ -1,8 +1,10 @@
 * ============================================================================
 * rig.cir                    mc_trim's circuit, wired as far_top
 * ============================================================================
-* One circuit for every run of a sample, so that the null table, the search tables, the comparator's
-* thresholds and the sweeps share one mismatch draw. Kept in step with cells/far_top.spice.
+* One circuit for every analysis of a sample, so that the prediction's sweeps, the comparator's
+* thresholds, the repeat and the sweeps at the trimmed code see one mismatch draw. The instances stand
+* in far_top's order; the ammeters and test sources beside them are plain sources and draw nothing.
+* Kept in step with cells/far_top.spice.
 
 * ---- supplies and references -------------------------------------------------
 Vdd   vdd   0 {vdd}
@@ -22,8 +24,8 @@ Rlo   lop   vlo 1k
 * ---- the blocks --------------------------------------------------------------
 Xbias ibias ibd ibc ibm ibu vdd 0 far_bias
 Xdac  d0 d1 d2 d3 d4 d5 dh ibd ioa iob vdd 0 far_dac
-Xcore xg yg xo yo ioa iob ibc vdd 0 far_core
-Xnul  u0 u1 u2 u3 u4 u5 xo yo ibu vdd 0 far_null
+Xcore xg yg xo yo ica icb ibc vdd 0 far_core
+Xnul  u0 u1 u2 u3 u4 u5 nxo nyo ibu vdd 0 far_null
 Xsw   x y xg yg xo yo vhi vlo ina inb iref trim trimb ph phb nul nulb trimb trim 0 vdd vdd 0 far_trimsw
 * ammeters into the comparator, positive into it
 Vma   ina   ca 0
@@ -31,6 +33,18 @@ Vmb   inb   cb 0
 Xcmp  ca cb clk cmpen on cmp ibm vdd 0 far_cmp
 * next stage of CMP
 Xq    cmp 0 0 vddl vddl cmpq sky130_fd_sc_hd__buf_1
+
+* ---- ammeters and test sources of the prediction -----------------------------
+* into the core's IO_A and IO_B, and out of the null into XO and YO
+Vca   ioa   ica 0
+Vcb   iob   icb 0
+Vnx   nxo   xo  0
+Vny   nyo   yo  0
+* beside the DAC's outputs: a test current into IO_A, and its copy into IO_B when Fib's gain is 1;
+* zero but in the sweeps
+Iia   0     iat dc 0
+Via   iat   ioa 0
+Fib   0     iob Via 0
 
 * ---- wire loads between blocks -----------------------------------------------
 Cw_XG  xg  0 5f

@@ -1,12 +1,14 @@
 # ============================================================================
 # run.py                     mc_trim: one mismatch sample of the trim
 # ============================================================================
-"""Three ngspice runs of benches/mc_trim/rig.cir under one header and seed, so one draw; the
-null and the searches between them are emulated by meas/search.py."""
+"""One ngspice session of benches/mc_trim/rig.cir, so one draw: the deck reads what the prediction
+needs, meas/search.py trims on the prediction, and the same session repeats the rig at the
+predicted codes and sweeps it at the trimmed code."""
 from __future__ import annotations
 
 import re
 import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -15,25 +17,29 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas.ngrun import BAD, BenchError, env, ngspice, prepare, subckts  # noqa: E402,F401
+from meas.ngrun import BAD, BenchError, env, prepare, subckts  # noqa: E402,F401
 from meas.fit import MeasureError, read_columns  # noqa: E402
-from meas.mc_trim import (OFFSET_CODES, check_null_repeat, check_repeat, null_code,  # noqa: E402
-                          parse_figure, parse_null, parse_tables, sample_figures, sat_margin,
-                          trim_result)
+from meas.mc_trim import (OFFSET_CODES, Prediction, check_repeat, load_sweep, null_code,  # noqa: E402
+                          parse_dac, parse_figure, parse_null_state, predict_trim, repeat_codes,
+                          sample_figures, sat_margin)
 
 # ---- blocks and kit cells, each taken where the netlist does not hold it -----
 BLOCKS = ["far_bias", "far_dac", "far_tg", "far_trimsw", "far_cmp", "far_null"]
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1",
              "sky130_fd_sc_hd__nor2_1"]
+SOURCE_STEP = 100e-9         # A, the test source's step over -0.6 .. +0.6 uA
+SOURCE_POINTS = 13
 SWEEP_POINTS = 21
 UNTRIMMED_POINTS = 11
 OFFSET_POINTS = 2
-# a failed .op falls back to a transient one, which leaves the comparator's latch and the tables wrong
-BAD_RUN = re.compile(BAD.pattern + r"|transient op", re.I)
+# a failed .op falls back to a transient one, which leaves the comparator's latch and the rows wrong
+BAD_RUN = re.compile(BAD.pattern + r"|transient op|no such command", re.I)
+# printed after each step; the session's echo of the command itself carries the prompt
+MARK = "mc_trim: step done"
 
 
 def freeze(run_dir: Path, includes: list[str]) -> list[str]:
-    """Copies of the cells and the rig in the run's folder: the three runs must read one netlist."""
+    """Copies of the cells and the rig in the run's folder, as the deck read them."""
     out = []
     for p in includes + [str(HERE / "rig.cir")]:
         src = Path(p)
@@ -44,11 +50,15 @@ def freeze(run_dir: Path, includes: list[str]) -> list[str]:
     return out
 
 
-def write_deck(run_dir: Path, name: str, title: str, includes: list[str], ctl: str, subs: dict) -> Path:
+def fill(name: str, ctl: str, subs: dict) -> str:
     for k, v in subs.items():
         ctl = ctl.replace(f"@{k}@", v)
     if "@" in ctl:
         raise BenchError(f"{name}: a placeholder is left: {ctl[ctl.index('@'):][:20]!r}")
+    return ctl.rstrip() + f"\necho {MARK}\n"
+
+
+def write_deck(run_dir: Path, name: str, title: str, includes: list[str], ctl: str) -> Path:
     deck = [f"* {title}"] + [f".include {p}" for p in includes]
     deck += [".control", ctl.rstrip(), ".endc", ".end", ""]
     path = run_dir / name
@@ -56,52 +66,104 @@ def write_deck(run_dir: Path, name: str, title: str, includes: list[str], ctl: s
     return path
 
 
-def sweep(run_dir: Path, name: str, points: int):
-    v, i = read_columns(run_dir / name, 2)
-    if len(v) != points:
-        raise MeasureError(f"{name}: {len(v)} points, expected {points}")
-    return v, i
+class Session:
+    """ngspice in pipe mode on one deck: its .control runs first, then each step's commands. Every
+    step's output goes to the log and is read up to MARK; an exit or a line that voids a run fails."""
+
+    def __init__(self, run_dir: Path, deck: Path):
+        self.log = open(run_dir / (deck.stem + ".log"), "w")
+        self.name = deck.name
+        self.proc = subprocess.Popen(["ngspice", "-p", deck.name], cwd=run_dir, stdin=subprocess.PIPE,
+                                     stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    def step(self, what: str, commands: str = "") -> str:
+        t = time.time()
+        if commands:
+            self.proc.stdin.write(commands)
+            self.proc.stdin.flush()
+        lines = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.strip() == MARK:
+                break
+            lines.append(line)
+        else:
+            raise BenchError(f"{self.name}: ngspice ended in step {what}, exit {self.proc.wait()} "
+                             f"(see {Path(self.log.name).name})")
+        self.log.flush()
+        hits = [ln for ln in lines if BAD_RUN.search(ln)]
+        if hits:
+            raise BenchError(f"{self.name}, step {what}: {hits[0].strip()} (see {Path(self.log.name).name})")
+        print(f"mc_trim: {what} {time.time() - t:.1f} s", file=sys.stderr)
+        return "".join(lines)
+
+    def close(self) -> None:
+        if self.proc.poll() is None:
+            try:
+                self.proc.communicate("quit\n", timeout=60)
+            except subprocess.TimeoutExpired:
+                self.proc.kill()
+                self.proc.communicate()
+        self.log.close()
+
+
+def sweep(run_dir: Path, name: str, points: int, columns: int = 2):
+    cols = read_columns(run_dir / name, columns)
+    if len(cols[0]) != points:
+        raise MeasureError(f"{name}: {len(cols[0])} points, expected {points}")
+    return cols
 
 
 def main() -> int:
     t0 = time.time()
     run_dir, vdd, includes = prepare(BLOCKS, KIT_CELLS, ROOT / "cells")
     includes = freeze(run_dir, includes)
-    controls = {name: (HERE / f"{name}.ctl").read_text() for name in ("null", "tables", "sweep")}
-    title = f"mc_trim {env('SIGNOFF_CORNER')} seed {env('SIGNOFF_SEED')}"
+    controls = {name: (HERE / f"{name}.ctl").read_text()
+                for name in ("measure", "predict", "check", "sweep")}
     subs = {"VDD": f"{vdd:g}"}
+    title = f"mc_trim {env('SIGNOFF_CORNER')} seed {env('SIGNOFF_SEED')}: one sample, one session"
+    deck = write_deck(run_dir, "mc_trim.sp", title, includes, fill("measure", controls["measure"], subs))
+    session = Session(run_dir, deck)
+    try:
+        # 1. the null state and the comparator's thresholds
+        out1 = session.step("measure")
+        null = parse_null_state(out1)
+        th_plus = parse_figure(out1, "cmp_offset_plus")
+        th_minus = parse_figure(out1, "cmp_offset_minus")
+        n = null_code(null, th_minus)
 
-    def run(name: str, what: str, **more) -> str:
-        t = time.time()
-        deck = write_deck(run_dir, name + ".sp", f"{title}: {what}", includes, controls[name],
-                          dict(subs, **more))
-        out = ngspice(run_dir, deck, BAD_RUN)
-        print(f"mc_trim: {name} {time.time() - t:.1f} s", file=sys.stderr)
-        return out
+        # 2. the DAC and the core's sweeps at the null's code, then the trim on the prediction
+        out2 = session.step("predict", fill("predict", controls["predict"], dict(
+            subs, NULL=str(n), STEP=f"{SOURCE_STEP:g}")))
+        dac, _ = parse_dac(out2)
+        sweeps = {(ph, kind): load_sweep(run_dir / f"sweep_{ph}_{kind}.txt", kind == "ab", SOURCE_POINTS)
+                  for ph in (0, 1) for kind in ("a", "ab")}
+        pred = Prediction(null, dac, sweeps, n)
+        result = predict_trim(pred, th_plus, th_minus)
+        if result.null_code != n:
+            raise MeasureError(f"the trim's null code {result.null_code} is not the sweeps' {n}")
 
-    # 1. null table and comparator thresholds
-    out1 = run("null", "null table and comparator thresholds")
-    table0 = parse_null(out1)
-    th_plus = parse_figure(out1, "cmp_offset_plus")
-    th_minus = parse_figure(out1, "cmp_offset_minus")
-    null = null_code(table0, th_minus)
+        # 3. the rig at the predicted codes
+        plus, minus = repeat_codes(result)
+        out3 = session.step("check", fill("check", controls["check"], dict(
+            subs, NULL=str(n), PLUS_CODES=" ".join(map(str, plus)),
+            MINUS_CODES=" ".join(map(str, minus)))))
+        largest = check_repeat(out3, pred, result)
 
-    # 2. search tables at the null code
-    out2 = run("tables", f"tables at null code {null}", NULL=str(null))
-    check_null_repeat(out2, table0, null)
-    tables = parse_tables(out2)
-    result = trim_result(tables, th_plus, th_minus, null)
+        # 4. normal use at the trimmed code
+        session.step("sweep", fill("sweep", controls["sweep"], dict(
+            subs, NULL=str(n), CODE=str(result.code))))
+    finally:
+        session.close()
 
-    # 3. repeat, sweeps, offsets and margins at the trimmed codes
-    out3 = run("sweep", f"code {result.code}, null code {null}", NULL=str(null), CODE=str(result.code))
-    check_repeat(out3, tables, result.code)
     offsets = {(c, state): sweep(run_dir, f"{state}_c{c}.txt", OFFSET_POINTS)
                for c in OFFSET_CODES for state in ("reset", "null")}
     margin, device = sat_margin([run_dir / "sat_p200.txt", run_dir / "sat_m200.txt"],
                                 Path(env("SIGNOFF_NETLIST")).read_text())
     print(f"mc_trim: least saturation margin {margin * 1e3:.1f} mV, {device}", file=sys.stderr)
-    fig = sample_figures(result, th_plus, th_minus, sweep(run_dir, "sweep.txt", SWEEP_POINTS),
+    fig = sample_figures(result, th_plus, th_minus, sweep(run_dir, "sweep.txt", SWEEP_POINTS, 3),
                          sweep(run_dir, "untrimmed.txt", UNTRIMMED_POINTS), offsets, margin)
+    fig["repeat_max_na"] = largest * 1e9
     for k, val in fig.items():
         print(f"{k} = {val:.6g}" if isinstance(val, float) else f"{k} = {val}")
     print(f"mc_trim: {time.time() - t0:.1f} s", file=sys.stderr)

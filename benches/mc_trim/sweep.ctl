@@ -1,20 +1,10 @@
 * ============================================================================
-* sweep.ctl                  mc_trim run 3: repeat, sweeps and offsets
+* sweep.ctl                  mc_trim step 3: sweeps and offsets after trim
 * ============================================================================
-set num_threads=1
-option klu noopiter
-
-* ---- const-plot vectors, written by index ------------------------------------
-let vs = @VDD@
+* ---- trimmed code @CODE@ and null code @NULL@ --------------------------------
 let nc = @NULL@
 let code = @CODE@
-let k = 0
-let vb = 0
-let phv = 0
-let ia = 0
-let ib = 0
-
-* ---- trimmed code @CODE@ and null code @NULL@ --------------------------------
+let k[0] = 0
 while k < 6
   let vb[0] = (floor(code/(2^k)) - 2*floor(code/(2^(k+1))))*vs
   alter vp$&k dc = $&vb
@@ -23,23 +13,10 @@ while k < 6
   let k[0] = k + 1
 end
 
-* ---- table rows again: "chk PH CODE I(INA) I(INB)" ---------------------------
-alter vtr dc = @VDD@
-alter vnu dc = 0
-alter von dc = @VDD@
-foreach ph 0 1
-  let phv[0] = $ph*vs
-  alter vph dc = $&phv
-  op
-  let ia[0] = i(vma)
-  let ib[0] = i(vmb)
-  echo "chk $ph $&code $&ia $&ib"
-  destroy all
-end
-
 * ---- normal use after DONE ---------------------------------------------------
 * TRIM = 0, the comparator off (ON follows TRIM in far_top), the DAC's half step on
 alter vph dc = 0
+alter vnu dc = 0
 alter vtr dc = 0
 alter von dc = 0
 alter vdh dc = @VDD@
@@ -55,11 +32,12 @@ show m : vds vdsat > sat_m200.txt
 destroy all
 alter vsw dc = 0
 
-* sweep -200 .. +200 mV in 20 mV steps: V(X) - V(Y) and I(X) at the pins
+* sweep -200 .. +200 mV in 20 mV steps: V(X) - V(Y), I(X) into X and I(Y) out of Y
 dc vsw -0.2 0.2 0.02
 let vd = v(x) - v(y)
 let ix = i(vax)
-wrdata sweep.txt vd ix
+let iy = -i(vay)
+wrdata sweep.txt vd ix iy
 destroy all
 
 * ---- offsets at codes 8, 32, 56, null code 32 and @NULL@ ---------------------
@@ -105,4 +83,4 @@ dc vsw -0.2 0.2 0.04
 let vd = v(x) - v(y)
 let ix = i(vax)
 wrdata untrimmed.txt vd ix
-quit 0
+destroy all

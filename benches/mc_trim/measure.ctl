@@ -1,5 +1,5 @@
 * ============================================================================
-* null.ctl                   mc_trim run 1: null table, comparator thresholds
+* measure.ctl                mc_trim step 1: null state, comparator
 * ============================================================================
 set num_threads=1
 * KLU and straight to gmin stepping: every .op of this rig ends in gmin stepping anyway (about 0.4 s
@@ -8,19 +8,23 @@ option klu noopiter
 
 * ---- const-plot vectors, written by index ------------------------------------
 let vs = @VDD@
-let n = 0
 let k = 0
 let vb = 0
+let n = 0
 let ia = 0
 let ib = 0
+let inx = 0
+let iny = 0
 
-* ---- null table: "ntab N I(INA) I(INB)" --------------------------------------
-* null state: TRIM = 1, NUL = 1, PH = 0, resistor code 32, comparator on, latch in reset
+* ---- null state: "nullstate N I(INA) I(INB) I(NX) I(NY)" ---------------------
+* TRIM = 1, NUL = 1, PH = 0, resistor code 32, comparator on, latch in reset; null code 0 and each bit
+* alone give the null's base and bit weights at each side, and the null state's currents at code 0
 alter vtr dc = @VDD@
 alter vnu dc = @VDD@
 alter vph dc = 0
 alter von dc = @VDD@
-repeat 64
+foreach code 0 1 2 4 8 16 32
+  let n[0] = $code
   let k[0] = 0
   while k < 6
     let vb[0] = (floor(n/(2^k)) - 2*floor(n/(2^(k+1))))*vs
@@ -30,10 +34,11 @@ repeat 64
   op
   let ia[0] = i(vma)
   let ib[0] = i(vmb)
-  echo "ntab $&n $&ia $&ib"
+  let inx[0] = i(vnx)
+  let iny[0] = i(vny)
+  echo "nullstate $code $&ia $&ib $&inx $&iny"
   * drop the analysis's plot: ngspice slows with every plot it keeps
   destroy all
-  let n[0] = n + 1
 end
 
 * ---- comparator thresholds ---------------------------------------------------
@@ -45,6 +50,7 @@ end
 * inputs on their pedestals only: search -'s point (IREF and YO's sink cancel on INA near the
 * decision), and the null's too (YO's current near zero on INA, nothing on INB), so the null uses
 * cmp_offset_minus as its threshold.
+alter vph dc = 0
 alter vtr dc = 0
 alter vnu dc = 0
 alter iref dc = 0
@@ -95,4 +101,9 @@ else
   echo "cmp_offset_plus = $&off"
 end
 end
-quit 0
+
+* ---- back to the trim's sources ----------------------------------------------
+alter iref dc = 1u
+alter iax dc = 0
+alter ibx dc = 0
+alter vtr dc = @VDD@

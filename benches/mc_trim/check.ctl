@@ -1,0 +1,51 @@
+* ============================================================================
+* check.ctl                  mc_trim step 2: the rig at the predicted codes
+* ============================================================================
+* ---- the null state: "nchk N I(INA) I(INB)" ----------------------------------
+* resistor code 32, null code @NULL@, as the null ends
+let nc = @NULL@
+let code = 32
+let k[0] = 0
+while k < 6
+  let vb[0] = (floor(nc/(2^k)) - 2*floor(nc/(2^(k+1))))*vs
+  alter vn$&k dc = $&vb
+  let vb[0] = (floor(code/(2^k)) - 2*floor(code/(2^(k+1))))*vs
+  alter vp$&k dc = $&vb
+  let k[0] = k + 1
+end
+alter vtr dc = @VDD@
+alter vnu dc = @VDD@
+alter vph dc = 0
+alter von dc = @VDD@
+op
+let ia[0] = i(vma)
+let ib[0] = i(vmb)
+echo "nchk $&nc $&ia $&ib"
+destroy all
+
+* ---- the searches: "chk PH CODE I(INA) I(INB)" -------------------------------
+* search + at @PLUS_CODES@, search - at @MINUS_CODES@: each search's end and the trimmed code
+alter vnu dc = 0
+foreach ph 0 1
+  if $ph = 0
+    set codes = ( @PLUS_CODES@ )
+  else
+    set codes = ( @MINUS_CODES@ )
+  end
+  let vb[0] = $ph*vs
+  alter vph dc = $&vb
+  foreach c $codes
+    let code[0] = $c
+    let k[0] = 0
+    while k < 6
+      let vb[0] = (floor(code/(2^k)) - 2*floor(code/(2^(k+1))))*vs
+      alter vp$&k dc = $&vb
+      let k[0] = k + 1
+    end
+    op
+    let ia[0] = i(vma)
+    let ib[0] = i(vmb)
+    echo "chk $ph $c $&ia $&ib"
+    destroy all
+  end
+end

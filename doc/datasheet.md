@@ -140,11 +140,17 @@ The stretch rows (noise, linearity over ±300 mV) are printed and gate nothing.
 
 ## 5 Trim under mismatch
 
-The mismatch row runs 30 fixed-seed samples at ss_1v62_70C (mc_trim). Each sample's trim is predicted
-from DC tables of the whole trim path (far_bias, far_dac, far_null, the extracted far_core,
-far_trimsw and far_cmp in one circuit): the null's table at v = 0, both searches' tables after the
-null, and the comparator's thresholds from strobed transients, with meas/search.py emulating
-rtl/far_sar.sv. The following table summarises the samples.
+The mismatch row runs 30 fixed-seed samples at ss_1v62_70C (mc_trim). Each sample is one chip: the
+whole trim path (far_bias, far_dac, the extracted far_core, far_null, far_trimsw and far_cmp in
+far_top's order) is simulated in one ngspice session, so every analysis of a sample sees one mismatch
+draw. The null state is read at null code 0 and at each bit alone, and the comparator's thresholds
+come from strobed transients. At the null's code, the DAC is read at code 0, at each bit alone and
+with its half step, and the core's comparator-input currents in both searches are swept by a test
+current added to IO_A alone and to IO_A and IO_B together. meas/search.py emulates rtl/far_sar.sv on
+the predicted currents, the rig is then run at the predicted codes and must agree with the prediction
+within 0.1 nA, and a sweep at the trimmed code gives R, linearity and offset at X (the row's figure)
+and at Y. The following table summarises the samples of the last sign-off run, which predicted the
+codes from tables of 64 operating points a search.
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
@@ -369,7 +375,7 @@ command benches are Python scripts that write and run their own decks under the 
 | model_err | benches/model/err.py: the blocks' error parameters, the offset against the code, the null's residual, the model's own trim | off_cN_na, resid_cN_na, null_u_na, cmp_th_*_na |
 | model_dac | benches/model/dac_step.py: the DAC block read into the model | step_min_na |
 | model_bend | benches/model/bend.py: each source's share of the bend, by threshold steps | bend by source, % FS |
-| mc_trim | benches/mc_trim/run.py: one mismatch sample of the whole trim path (30 samples at ss_1v62_70C) | pass, r_kohm, err_pct, nonlin_pct, offsets |
+| mc_trim | benches/mc_trim/run.py: one mismatch sample of the whole trim path (30 samples at ss_1v62_70C) | pass, r_kohm, err_pct, nonlin_pct, offsets; r_y_kohm, err_y_pct, nonlin_y_pct, offset_trim_y_na, repeat_max_na |
 | neg | benches/neg.sp: far_top trimming with NEG high, a −R staircase, NEG low and a +R staircase | neg_err_pct, neg_nonlin_pct, pos_err_pct, bbm_*_ns, neg_idd_ua |
 | neg_ac | benches/neg_ac.sp: a static rig of far_top's analog blocks beside 133 kOhm of kit poly, admittance and a step | neg_pm_deg, neg_net_kohm, step_settle_us |
 | dac, cmp, null | block benches of far_dac, far_cmp, far_null | range, steps, settling, offset, output resistance |
