@@ -81,17 +81,19 @@ class Session:
         if commands:
             self.proc.stdin.write(commands)
             self.proc.stdin.flush()
-        lines = []
+        lines, done = [], False
         for line in self.proc.stdout:
             self.log.write(line)
             if line.strip() == MARK:
+                done = True
                 break
             lines.append(line)
-        else:
-            raise BenchError(f"{self.name}: ngspice ended in step {what}, exit {self.proc.wait()} "
-                             f"(see {Path(self.log.name).name})")
         self.log.flush()
         hits = [ln for ln in lines if BAD_RUN.search(ln)]
+        if not done:
+            why = f": {hits[0].strip()}" if hits else ""
+            raise BenchError(f"{self.name}: ngspice ended in step {what}, exit {self.proc.wait()}{why} "
+                             f"(see {Path(self.log.name).name})")
         if hits:
             raise BenchError(f"{self.name}, step {what}: {hits[0].strip()} (see {Path(self.log.name).name})")
         print(f"mc_trim: {what} {time.time() - t:.1f} s", file=sys.stderr)
