@@ -2,6 +2,7 @@
 # test_mc_trim.py            tests of the mismatch trim bench's figures
 # ============================================================================
 import importlib.util
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -619,3 +620,19 @@ def test_driver_copies_cells_and_rig_into_the_run(tmp_path):
     assert out == ["/elsewhere/header.spice", "far_null.spice", "kit_cells.spice", "rig.cir"]
     assert (tmp_path / "far_null.spice").read_text() == Path(cell).read_text()
     assert (tmp_path / "rig.cir").exists()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_session_reads_each_step_and_fails_when_ngspice_ends(tmp_path):
+    run = _run_module()
+    deck = run.write_deck(tmp_path, "toy.sp", "toy", [], "let x = 2\n" + f"echo {run.MARK}")
+    (tmp_path / "toy.sp").write_text(deck.read_text().replace(".control", "V1 a 0 1\nR1 a 0 1k\n.control"))
+    session = run.Session(tmp_path, deck)
+    try:
+        session.step("first")
+        out = session.step("second", "op\necho \"chk 0 1 $&x 1e-6\"\n" + f"echo {run.MARK}\n")
+        assert parse_rows(out, "chk") == {(0, 1): (2.0, 1e-6)}
+        with pytest.raises(run.BenchError, match="error: out of range"):
+            session.step("third", "echo \"error: out of range\"\nquit 1\n")
+    finally:
+        session.close()
