@@ -11,12 +11,14 @@
 #   make lever-table the trim's levers under mismatch, costed (runs/lever_table.txt)
 #   make temp-drift  R against temperature with the code trimmed at 27 C held (runs/temp_drift.txt)
 #   make cmp-mismatch the comparator's thresholds over 60 samples, two corners (runs/cmp_mismatch.txt)
+#   make mc-trim-ff  mc_trim's 30 samples at ff_1v98_0C, recorded (runs/mc_trim_ff_1v98_0C.txt)
+#   make mc-trim-ss  the same at ss_1v62_70C (runs/mc_trim_ss_1v62_70C.txt)
 SHELL := /bin/bash
 .DEFAULT_GOAL := help
 PYTHON ?= python3
 
 .PHONY: help setup trim test pytest signoff dac-cell check-generated crossings plots model-yield \
-        lever-table temp-drift cmp-mismatch
+        lever-table temp-drift cmp-mismatch mc-trim-ff mc-trim-ss
 
 help:
 	@sed -n 's/^#   //p' Makefile
@@ -69,6 +71,14 @@ temp-drift: setup layout
 # comparator's thresholds, misses too, go to runs/cmp_mismatch.txt
 cmp-mismatch: setup layout
 	$(PYTHON) tools/cmp_mismatch.py
+
+# mc_trim's fixed-seed samples at one corner, two at a time; the record, misses too, goes to runs/
+JOBS ?= 2
+mc-trim-ff: setup cosim layout
+	$(PYTHON) tools/mc_trim_record.py ff_1v98_0C --samples 30 -j $(JOBS)
+
+mc-trim-ss: setup cosim layout
+	$(PYTHON) tools/mc_trim_record.py ss_1v62_70C --samples 30 -j $(JOBS)
 
 # the datasheet's plots, from build/signoff/far/spec (run `make signoff` first); matplotlib only here
 plots:

@@ -40,7 +40,7 @@ from typing import Mapping, Sequence
 import numpy as np
 
 from meas.fit import MeasureError, line_fit
-from meas.search import null_rescaled, null_search, search_diff
+from meas.search import null_rescaled, null_search, search_diff, trim
 
 BITS = 6
 CODE_MAX = (1 << BITS) - 1
@@ -556,25 +556,30 @@ def emulate_trim(b: Blocks, i_ref: float = I_REF, v_trim: float = V_TRIM, rescal
     d_null_y = pin_current(b, "y", 0.0, NULL_AT, codes)
     if not d_null_y[0] > d_null_y[-1]:
         raise ModelError("null: the current at INA does not fall from null code 0 to 63")
-    n_y = null_search(list(d_null_y), b.th_minus)
-    n_x = n_y
-    if balanced:
+    if not balanced:
+        # far_sar's own sequence (meas/search.py trim)
+        def d_search(phase: int, code: int, null: int) -> float:
+            if phase == 0:
+                return float(pin_current(b, "y", v_trim, code, null)) - ref
+            return ref + float(pin_current(b, "y", -v_trim, code, null))
+
+        s = trim(list(d_null_y), d_search, b.th_plus, b.th_minus, rescale=rescale)
+        n_y = n_x = s.null_code
+        sat = s.sat
+        at_x = at_y = rescaled_null(n_y, codes) if rescale else np.full(codes.shape, n_y)
+    else:
+        n_y = null_search(list(d_null_y), b.th_minus)
         d_null_x = pin_current(b, "x", 0.0, NULL_AT, codes)
         if not d_null_x[0] > d_null_x[-1]:
             raise ModelError("null: the current at X does not fall from null code 0 to 63")
         n_x = null_search(list(d_null_x), b.th_minus)
-    at_x = rescaled_null(n_x, codes) if rescale else np.full(codes.shape, n_x)
-    at_y = rescaled_null(n_y, codes) if rescale else np.full(codes.shape, n_y)
-    d_plus = pin_current(b, "y", v_trim, codes, at_y) - ref
-    if balanced:
+        at_x = rescaled_null(n_x, codes) if rescale else np.full(codes.shape, n_x)
+        at_y = rescaled_null(n_y, codes) if rescale else np.full(codes.shape, n_y)
+        d_plus = pin_current(b, "y", v_trim, codes, at_y) - ref
         # INA = IREF, INB = XO's source: -I_X at -v_trim
         d_minus = ref + pin_current(b, "x", -v_trim, codes, at_x)
-        th_minus = b.th_plus
-    else:
-        d_minus = ref + pin_current(b, "y", -v_trim, codes, at_y)
-        th_minus = b.th_minus
-    s = search_diff(list(d_plus), list(d_minus), b.th_plus, th_minus, null_code=n_y)
-    sat = s.sat or (balanced and n_x in (0, CODE_MAX))
+        s = search_diff(list(d_plus), list(d_minus), b.th_plus, b.th_plus, null_code=n_y)
+        sat = s.sat or n_x in (0, CODE_MAX)
     fx = int(at_x[s.code])
     fy = int(at_y[s.code])
     r, i0, nl = _side_figures(b, "x", s.code, fx)

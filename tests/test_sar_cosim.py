@@ -51,7 +51,9 @@ def run_deck(target, offset, core):
 
 # Known answers, currents in LSB, null unit 0.5 LSB. The null keeps the largest code n with
 # core + offset + (31.5 - n) * 0.5 > 0; the searches then see that remainder, less than half an
-# LSB, unless the null rails.
+# LSB, unless the null rails. The deck's null is the null DAC's code, n rescaled for the code:
+# floor((8192 + (2n - 63) g)/256), g = 141 at code 47 (38 -> 39.2), 121 at 25 (42 -> 41.9), 100 at
+# 5 (63 -> 56.6); at code 25 the rescaled null leaves 0.55 LSB, so search + ends at 24.
 @pytest.mark.parametrize("target,offset,core,null,code,sat", [
     (0,  0.0,   0.0, 31,  0, 1),
     (1,  0.0,   0.0, 31,  1, 0),
@@ -61,11 +63,11 @@ def run_deck(target, offset, core):
     (63, 0.0,   0.0, 31, 63, 1),
     (25, 2.0,   0.0, 35, 25, 0),     # comparator offsets, nulled
     (25, -1.7,  0.0, 28, 25, 0),
-    (47, 3.3,   0.0, 38, 47, 0),
-    (25, 0.0,   5.3, 42, 25, 0),     # core offset, nulled
+    (47, 3.3,   0.0, 39, 47, 0),
+    (25, 0.0,   5.3, 41, 25, 0),     # core offset, nulled
     (40, 0.0,  20.0, 63, 40, 1),     # beyond the null's reach: the mean still cancels it
     (40, 2.0, -20.0,  0, 40, 1),
-    (3,  0.0,  20.0, 63,  4, 1),     # and search + clipped at 0
+    (3,  0.0,  20.0, 56,  5, 1),     # and search + clipped at 0
 ])
 def test_cosim_search(cosim_so, target, offset, core, null, code, sat):
     f = run_deck(target, offset, core)

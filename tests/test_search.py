@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas.search import (NCODES, load_table, mean_code, null_search, saturated, search,  # noqa: E402
-                         null_rescaled, search_diff)
+                         null_rescaled, search_diff, trim)
 
 LSB = 16e-9      # A per code step near 1 uA
 IREF = 1.0e-6
@@ -409,3 +409,41 @@ def test_null_rescaled_known_values_and_inputs():
     for bad in ((-1, 32), (64, 32), (20, 64), (20, 3.0)):
         with pytest.raises(ValueError):
             null_rescaled(*bad)
+
+
+def test_trim_runs_the_null_then_both_searches_at_its_code():
+    # null: d falls 10 nA a code through zero at 40.5; each search's d moves 5 nA a code and 10 nA a
+    # null code, so the searches see the null's code
+    d_null = [(40.5 - n) * 10e-9 for n in range(NCODES)]
+    seen = set()
+
+    def d_search(phase, code, null):
+        seen.add(null)
+        d = (code - 20.5) * 5e-9 + (null - 40) * 10e-9
+        return d if phase == 0 else -d
+
+    # the null code held through the searches
+    r = trim(d_null, d_search, 0.0, 0.0, rescale=False)
+    assert r.null_code == null_search(d_null, 0.0) == 40 and seen == {40}
+    assert (r.c_plus, r.c_minus, r.code, r.sat) == (20, 20, 20, False)
+    # th- moves the null by its size in codes, and both searches follow the null's current
+    r = trim(d_null, d_search, 0.0, 20e-9, rescale=False)
+    assert r.null_code == 38 and seen == {40, 38}
+    assert (r.c_plus, r.c_minus, r.code) == (24, 20, 22)
+    with pytest.raises(ValueError):
+        trim(d_null[:-1], d_search)
+
+
+def test_trim_rescales_the_null_for_each_trial_code():
+    # as far_sar: each trial code's search sees the null DAC at null_rescaled(N, code)
+    d_null = [(40.5 - n) * 10e-9 for n in range(NCODES)]
+    seen = {}
+
+    def d_search(phase, code, null):
+        seen[code] = null
+        return (code - 20.5) * 5e-9 if phase == 0 else (20.5 - code) * 5e-9
+
+    r = trim(d_null, d_search, 0.0, 0.0)
+    assert r.null_code == 40 and r.code == 20
+    assert seen and all(n == null_rescaled(40, c) for c, n in seen.items())
+    assert seen[32] == 40 and seen[16] == null_rescaled(40, 16) == 39
