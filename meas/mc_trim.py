@@ -20,7 +20,7 @@ import numpy as np
 
 from meas.fit import MeasureError, line_fit, read_columns
 from meas.satmargin import extracted_exclusions, worst
-from meas.search import BITS, CODE_MAX, SearchResult, null_search, trim
+from meas.search import BITS, CODE_MAX, SearchResult, null_rescaled, null_search, trim
 
 # ---- limits and settings -----------------------------------------------------
 R_TARGET = 200e3       # ohm
@@ -358,7 +358,7 @@ def check_repeat(text: str, pred, result: SearchResult) -> float:
         raise MeasureError(f"repeat: null rows {sorted(null_rows)} and rows {sorted(rows)} read, "
                            f"[{result.null_code}] and {sorted(want)} expected")
     table = [("null", result.null_code, null_rows[result.null_code], pred.null.rows(result.null_code))]
-    table += [(f"phase {ph}", c, rows[(ph, c)], pred.rows(ph, c, result.null_code))
+    table += [(f"phase {ph}", c, rows[(ph, c)], pred.rows(ph, c, null_rescaled(result.null_code, c)))
               for ph, c in sorted(want)]
     largest = max(max(abs(g - w) for g, w in zip(rig, predicted)) for _, _, rig, predicted in table)
     if largest > REPEAT_ATOL:

@@ -1,6 +1,7 @@
 # ============================================================================
 # test_mc_trim.py            tests of the mismatch trim bench's figures
 # ============================================================================
+import re
 import importlib.util
 import shutil
 from pathlib import Path
@@ -589,13 +590,27 @@ def test_driver_fills_every_placeholder():
     run = _run_module()
     here = run.HERE
     for name, subs in (("measure", {"VDD": "1.62", "STEP": "1e-08"}),
-                       ("check", {"VDD": "1.62", "NULL": "40", "PLUS_CODES": "30 31",
-                                  "MINUS_CODES": "31"}),
-                       ("sweep", {"VDD": "1.62", "NULL": "40", "CODE": "31"})):
+                       ("check", {"VDD": "1.62", "NULL": "40",
+                                  "ROWS": run.repeat_rows(1.62, 40, [30, 31], [31])}),
+                       ("sweep", {"VDD": "1.62", "NULL": "40", "NULL_DAC": "40", "CODE": "31"})):
         text = run.fill(name, (here / f"{name}.ctl").read_text(), subs)
         assert "@" not in text and text.rstrip().endswith(f"echo {run.MARK}")
         with pytest.raises(run.BenchError):
             run.fill(name, (here / f"{name}.ctl").read_text(), {})
+
+
+def test_repeat_rows_set_the_rescaled_null_for_each_code():
+    run = _run_module()
+    text = run.repeat_rows(1.8, 40, [16], [48, 63])
+    # null 40 at code 16 is 39 (100111), at 48 is 41, at 63 is 42: LSB first on vn0..vn5
+    rows = text.split('echo "chk')
+    assert len(rows) == 4 and "alter vph dc = 0\n" in rows[0] and "alter vph dc = 1.8" in rows[1]
+    n16 = [ln for ln in rows[0].splitlines() if ln.startswith("alter vn")]
+    assert n16 == [f"alter vn{k} dc = {'1.8' if 39 >> k & 1 else '0'}" for k in range(6)]
+    c16 = [ln for ln in rows[0].splitlines() if re.match(r"alter vp\d", ln)]
+    assert c16 == [f"alter vp{k} dc = {'1.8' if 16 >> k & 1 else '0'}" for k in range(6)]
+    assert 'chk 0 16 $&ia $&ib"' in text and 'chk 1 63 $&ia $&ib"' in text
+    assert "@" not in text.replace("$&", "")
 
 
 def test_steps_sent_to_the_session_hold_no_comment_in_a_block():

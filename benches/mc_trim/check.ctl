@@ -24,28 +24,7 @@ echo "nchk $&nc $&ia $&ib"
 destroy all
 
 * ---- the searches: "chk PH CODE I(INA) I(INB)" -------------------------------
-* search + at @PLUS_CODES@, search - at @MINUS_CODES@: each search's end and the trimmed code
+* search + at each of its predicted codes, then search -, the null DAC at the null's code rescaled
+* for each code (far_sar's table); the rows are written by run.py
 alter vnu dc = 0
-foreach ph 0 1
-  if $ph = 0
-    set codes = ( @PLUS_CODES@ )
-  else
-    set codes = ( @MINUS_CODES@ )
-  end
-  let vb[0] = $ph*vs
-  alter vph dc = $&vb
-  foreach c $codes
-    let code[0] = $c
-    let k[0] = 0
-    while k < 6
-      let vb[0] = (floor(code/(2^k)) - 2*floor(code/(2^(k+1))))*vs
-      alter vp$&k dc = $&vb
-      let k[0] = k + 1
-    end
-    op
-    let ia[0] = i(vma)
-    let ib[0] = i(vmb)
-    echo "chk $ph $c $&ia $&ib"
-    destroy all
-  end
-end
+@ROWS@

@@ -22,6 +22,7 @@ from meas.fit import MeasureError, read_columns  # noqa: E402
 from meas.mc_trim import (OFFSET_CODES, Prediction, check_repeat, load_sweep, null_code,  # noqa: E402
                           parse_dac, parse_figure, parse_null_state, predict_trim, repeat_codes,
                           sample_figures, sat_margin)
+from meas.search import null_rescaled  # noqa: E402
 
 # ---- blocks and kit cells, each taken where the netlist does not hold it -----
 BLOCKS = ["far_bias", "far_dac", "far_tg", "far_trimsw", "far_cmp", "far_null"]
@@ -109,6 +110,24 @@ class Session:
         self.log.close()
 
 
+def bits(source: str, value: int) -> list[str]:
+    """alter lines that put a code on the six sources SOURCE0..SOURCE5 (LSB first)."""
+    return [f"alter {source}{k} dc = {{vs}}" if value >> k & 1 else f"alter {source}{k} dc = 0"
+            for k in range(6)]
+
+
+def repeat_rows(vdd: float, null: int, plus: list[int], minus: list[int]) -> str:
+    """The repeat's search rows: for each phase and code, PH, the code and the null DAC's code."""
+    lines = []
+    for ph, codes in ((0, plus), (1, minus)):
+        lines.append(f"alter vph dc = {ph * vdd:g}")
+        for c in codes:
+            lines += [ln.replace("{vs}", f"{vdd:g}") for ln in bits("vp", c) + bits("vn", null_rescaled(null, c))]
+            lines += ["op", "let ia[0] = i(vma)", "let ib[0] = i(vmb)", f'echo "chk {ph} {c} $&ia $&ib"',
+                      "destroy all"]
+    return "\n".join(lines)
+
+
 def sweep(run_dir: Path, name: str, points: int, columns: int = 2):
     cols = read_columns(run_dir / name, columns)
     if len(cols[0]) != points:
@@ -148,13 +167,12 @@ def main() -> int:
         # 3. the rig at the predicted codes
         plus, minus = repeat_codes(result)
         out3 = session.step("check", fill("check", controls["check"], dict(
-            subs, NULL=str(n), PLUS_CODES=" ".join(map(str, plus)),
-            MINUS_CODES=" ".join(map(str, minus)))))
+            subs, NULL=str(n), ROWS=repeat_rows(vdd, n, plus, minus))))
         largest = check_repeat(out3, pred, result)
 
-        # 4. normal use at the trimmed code
+        # 4. normal use at the trimmed code, the null DAC at the null's code rescaled for it
         session.step("sweep", fill("sweep", controls["sweep"], dict(
-            subs, NULL=str(n), CODE=str(result.code))))
+            subs, NULL=str(n), NULL_DAC=str(null_rescaled(n, result.code)), CODE=str(result.code))))
     finally:
         session.close()
 

@@ -1,14 +1,15 @@
 * ============================================================================
 * sweep.ctl                  mc_trim step 3: sweeps and offsets after trim
 * ============================================================================
-* ---- trimmed code @CODE@ and null code @NULL@ --------------------------------
+* ---- trimmed code @CODE@, null DAC @NULL_DAC@ (the null's @NULL@ rescaled) -----
 let nc = @NULL@
+let nd = @NULL_DAC@
 let code = @CODE@
 let k[0] = 0
 while k < 6
   let vb[0] = (floor(code/(2^k)) - 2*floor(code/(2^(k+1))))*vs
   alter vp$&k dc = $&vb
-  let vb[0] = (floor(nc/(2^k)) - 2*floor(nc/(2^(k+1))))*vs
+  let vb[0] = (floor(nd/(2^k)) - 2*floor(nd/(2^(k+1))))*vs
   alter vn$&k dc = $&vb
   let k[0] = k + 1
 end
@@ -41,7 +42,7 @@ wrdata sweep.txt vd ix iy
 destroy all
 
 * ---- offsets at codes 8, 32, 56, null code 32 and @NULL@ ---------------------
-* v = -20 and +20 mV
+* v = -20 and +20 mV; the null held at its searched code, as at the end of the null search
 foreach c 8 32 56
   let code[0] = $c
   let k[0] = 0
