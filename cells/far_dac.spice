@@ -5,15 +5,15 @@
 .subckt far_dac D0 D1 D2 D3 D4 D5 DH IB IO_A IO_B VDD VSS
 
 * ---- input diode -------------------------------------------------------------
-* 63 units in one device (mult: 63 units' area against mismatch); its gate is the unfiltered IB, so
-* the diode loop holds no RC
-XMD   AD  IB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 126 units in one device (mult: 126 units' area against mismatch), so a unit carries IB/126 and
+* the nominal IO is IB/2; its gate is the unfiltered IB, so the diode loop holds no RC
+XMD   AD  IB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=126 mult=126 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascoded like the units, so its VSD equals theirs
-XMDC  IB  VCF AD  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDC  IB  VCF AD  VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=126 mult=126 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- cascode bias: units' VSD = VSG(MPC) - VSG(cascode), ~0.25 V -------------
-* 32-unit copy of the diode, 0.5 uA
-XMPB  NB  IB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 63-unit copy of the diode, 0.5 uA
+XMPB  NB  IB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS diode and its 1:1 copy, 0.5 uA into MPC
 XMNB  NB  NB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNB2 VCD NB  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -66,7 +66,7 @@ XGDPH GDH GOH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XGDNH GDH GOH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- output A ----------------------------------------------------------------
-* fixed part: 38 units (0.603 of IB); unit W/L 1/4 at IB/63, moderate inversion
+* fixed part: 38 units (0.603 of IB/2); unit W/L 1/4 at IB/126, weak inversion
 * cascodes W/L 1/1 a unit: one density, so every unit sees the same VSD
 XUFA00 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFA01 SFA VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -209,7 +209,7 @@ XSOAH IO_A GOH NAH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XSDAH VSS  GDH NAH VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- output B ----------------------------------------------------------------
-* fixed part: 38 units (0.603 of IB); unit W/L 1/4 at IB/63, moderate inversion
+* fixed part: 38 units (0.603 of IB/2); unit W/L 1/4 at IB/126, weak inversion
 * cascodes W/L 1/1 a unit: one density, so every unit sees the same VSD
 XUFB00 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XUFB01 SFB VGF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,16 +8,16 @@
 * IOUT_A,B = (beta_s/2)(Vb +- v/2)^2, v = VXG - VYG, Vb^2 = I_tail/beta_s - v^2/4
 * isolated p-well, body at S: no body effect (R11)
 * two series units a side, the layout's common-centroid pieces
-XMSA1 DA  XG SA1 S sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ beta_s ~12.5 uA/V2 at tt
-XMSA2 SA1 XG S   S sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 16 um2 a side, ~1.3 mV sigma
-XMSB1 DB  YG SB1 S sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSB2 SB1 YG S   S sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSA1 DA  XG SA1 S sky130_fd_pr__nfet_01v8_lvt w=1 l=3.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ beta_s ~26 uA/V2 at tt
+XMSA2 SA1 XG S   S sky130_fd_pr__nfet_01v8_lvt w=1 l=3.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 7 um2 a side, ~2 mV sigma
+XMSB1 DB  YG SB1 S sky130_fd_pr__nfet_01v8_lvt w=1 l=3.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB2 SB1 YG S   S sky130_fd_pr__nfet_01v8_lvt w=1 l=3.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- tail, two 4.5/1 units ---------------------------------------------------
-* 0.9 of the 1 uA bias: I_tail = beta_s Vb^2 ~0.88 uA, Vb ~0.27 V
-* W/L 9 of the diode's 10 at L = 1: weak inversion, VDS(sat) ~0.1 V
-* IOUT at rest sets the poles of the half that carries little current at +-150 mV:
-* 8/1 left 61.7 deg on 1 pF at ss_1v62_70C, 9/1 64.6 deg for 0.9 uA more supply
-XMTA S NB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
-XMTB S NB VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* ---- tail, two 7.4/1 units ---------------------------------------------------
+* K = 2 beta_s ~52 uA/V2 against IO ~0.5 uA nominal (K IO = 2.5e-11), and I_tail ~1.5 uA, so
+* IOUT at rest (I_tail/2) equals IO near the slow hot corner's code: the averager's pairs sit at
+* their centre, where a tail or mirror error moves M by an amount nearly independent of v
+* W/L 14.8 against the diode's 10 at L = 1: Vb ~0.21 V at tt, 0.25 V at ss_1v62_70C
+XMTA S NB VSS VSS sky130_fd_pr__nfet_01v8 w=7.4 l=1 ad=2.15 as=2.15 pd=15.38 ps=15.38
+XMTB S NB VSS VSS sky130_fd_pr__nfet_01v8 w=7.4 l=1 ad=2.15 as=2.15 pd=15.38 ps=15.38
 .ends far_squarer

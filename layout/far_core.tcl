@@ -10,19 +10,19 @@ set out build/layout
 # them so); a MIM's terminals are top and bottom plate.
 #       device  type   w     l     n    D      G      S
 set device_table {
-        SA1     nlvt   1     8     1    DA     XG     SA1
-        SA2     nlvt   1     8     1    SA1    XG     S
-        SB1     nlvt   1     8     1    DB     YG     SB1
-        SB2     nlvt   1     8     1    SB1    YG     S
-        ST      n      4.5   1     2    S      IBN    VSS
+        SA1     nlvt   1     3.5   1    DA     XG     SA1
+        SA2     nlvt   1     3.5   1    SA1    XG     S
+        SB1     nlvt   1     3.5   1    DB     YG     SB1
+        SB2     nlvt   1     3.5   1    SB1    YG     S
+        ST      n      7.4   1     2    S      IBN    VSS
 
-        PIA     p      1     1     2    DA     GPA    VDD
-        POA     p      1     1     2    GOA    GPA    VDD
-        CCA     mim    4     4     1    DA     VSS    -
+        PIA     p      1     1     4    DA     GPA    VDD
+        POA     p      1     1     4    GOA    GPA    VDD
+        CCA     mim    7     7     1    DA     VSS    -
         FA      nlvt   2     1     1    VDD    DA     GPA
         FSA     n      5     1     1    GPA    IBN    VSS
-        OUTA    nlvt   1     5     1    GOA    GOA    VSS
-        OA      nlvt   1     5     1    IO_A   IO_A   VSS
+        OUTA    nlvt   1     6     1    GOA    GOA    VSS
+        OA      nlvt   1     6     1    IO_A   IO_A   VSS
         G1A     nlvt   5     1     2    PDA    GOA    C1A
         M1A     nlvt   5     1     2    MA     MA     C1A
         G2A     nlvt   5     1     2    PDA    IO_A   C2A
@@ -31,15 +31,15 @@ set device_table {
         C2A     n      6.5   2     2    C2A    IBN    VSS
         PDA     p      4     8     2    PDA    PDA    VDD
         PMA     p      4     8     2    MA     PDA    VDD
-        TA      nlvt   1     5     4    DTA    MA     VSS
+        TA      nlvt   1     6     4    DTA    MA     VSS
 
-        PIB     p      1     1     2    DB     GPB    VDD
-        POB     p      1     1     2    GOB    GPB    VDD
-        CCB     mim    4     4     1    DB     VSS    -
+        PIB     p      1     1     4    DB     GPB    VDD
+        POB     p      1     1     4    GOB    GPB    VDD
+        CCB     mim    7     7     1    DB     VSS    -
         FB      nlvt   2     1     1    VDD    DB     GPB
         FSB     n      5     1     1    GPB    IBN    VSS
-        OUTB    nlvt   1     5     1    GOB    GOB    VSS
-        OB      nlvt   1     5     1    IO_B   IO_B   VSS
+        OUTB    nlvt   1     6     1    GOB    GOB    VSS
+        OB      nlvt   1     6     1    IO_B   IO_B   VSS
         G1B     nlvt   5     1     2    PDB    GOB    C1B
         M1B     nlvt   5     1     2    MB     MB     C1B
         G2B     nlvt   5     1     2    PDB    IO_B   C2B
@@ -48,17 +48,17 @@ set device_table {
         C2B     n      6.5   2     2    C2B    IBN    VSS
         PDB     p      4     8     2    PDB    PDB    VDD
         PMB     p      4     8     2    MB     PDB    VDD
-        TB      nlvt   1     5     4    DTB    MB     VSS
+        TB      nlvt   1     6     4    DTB    MB     VSS
 
-        NXB     nlvt   1     5     1    DTA    GOB    VSS
+        NXB     nlvt   1     6     1    DTA    GOB    VSS
         CX      nlvt   4     1     1    XO     VCN    DTA
-        NYA     nlvt   1     5     1    DTB    GOA    VSS
+        NYA     nlvt   1     6     1    DTB    GOA    VSS
         CY      nlvt   4     1     1    YO     VCN    DTB
-        PA      nlvt   1     5     4    SPP    MA     VSS
-        PB      nlvt   1     5     1    SPP    GOB    VSS
+        PA      nlvt   1     6     4    SPP    MA     VSS
+        PB      nlvt   1     6     1    SPP    GOB    VSS
         CP      nlvt   4     1     1    PP     VCN    SPP
-        QB      nlvt   1     5     4    SQQ    MB     VSS
-        QA      nlvt   1     5     1    SQQ    GOA    VSS
+        QB      nlvt   1     6     4    SQQ    MB     VSS
+        QA      nlvt   1     6     1    SQQ    GOA    VSS
         CQ      nlvt   4     1     1    QQ     VCN    SQQ
         MPP     p      4     2     4    PPM    PP     VDD
         MPPC    p      4     1     4    PP     VCP    PPM
@@ -91,7 +91,7 @@ set row_table {
     tl1    n  {sub   turned {- QB TB PA TA QA NXB OUTB OB TA PA TB QB -}}
     avg    s  {sub   flat   {- C1A C2A C2A C1A - G2A G1A M1A M2A M2A M1A G1A G2A -
                              G2B G1B M1B M2B M2B M1B G1B G2B - C1B C2B C2B C1B -}}
-    pmir   n  {nwell turned {- PDA PMA PMA PDA - PIA POA POA PIA - PVP PVN - PIB POB POB PIB - PDB PMB PMB PDB -}}
+    pmir   n  {nwell turned {- PDA PMA PMA PDA - PIA POA POA PIA PIA POA POA PIA - PVP PVN - PIB POB POB PIB PIB POB POB PIB - PDB PMB PMB PDB -}}
     sq     s  {sub   flat   {- FSA FA -}
                none  flat   {CCA}
                iso   flat   {- SA1 SB2 SB1 SA2 -}

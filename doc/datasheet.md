@@ -47,10 +47,11 @@ The ports of each block and the trim steering are in `doc/ports.md`.
 The squarer (an nfet_01v8_lvt pair with its gates at X and Y) gives IOUT_A,B = (β/2)(Vb ± v/2)².
 Each square-root half turns its squarer current and IO into a current whose square root adds, and the
 current-pass stage takes the difference of the halves, IXY = 2·sqrt(IO)·(sqrt(IOUT_A) −
-sqrt(IOUT_B)) = sqrt(2β·IO)·v. IXY flows into X and out of Y. The squarer's gates only sense the pins;
+sqrt(IOUT_B)) = sqrt(2β·IO)·v. β is about 26 uA/V² against an IO near 0.5 uA, so that the squarer's
+current at rest (half its 1.5 uA tail) is close to IO, where the averager's pairs sit at their centre. IXY flows into X and out of Y. The squarer's gates only sense the pins;
 the current leaves the core at separate high-impedance outputs XO and YO, so the switches that join
 the outputs to the pins add no error. IO comes from far_dac: IO = IO_nom·(38 + code + DH/2)/63 for
-each half, with IO_nom set by IBIAS, and the half step DH on after the trim. far_null adds a floating
+each half, with IO_nom = IBIAS/2 (0.5 uA), and the half step DH on after the trim. far_null adds a floating
 correction current (31.5 − NULL)·u at XO and YO, u = IBIAS/80.
 
 ### 3.2 Power-up trim

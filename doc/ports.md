@@ -14,7 +14,7 @@ order of its `.subckt` line.
 | far_sqrt | DIN DF IO DT MOUT MFB GOUT NB VDD VSS | one half's square root: squarer drain DIN into the follower-driven PMOS mirror, whose output sources IOUT into the T_OUT diode (gate GOUT, for copies); T_O diode fed by IO from the DAC; averager; DT is T's drain, MOUT its gate node, for the copies in far_cpass; NB is the bias gate. DF (the follower's gate) and MFB (the averager's MM1/MM2 gates) are joined to DIN and MOUT by far_core: breaks of the follower loop DIN -> MF -> GP -> MPI -> DIN and of the averaging loop for the probes of benches/loops.sp |
 | far_cpass | MA GOA MB GOB SXP SYQ XO YO VCN VCP VDD VSS | MA, GOA, MB, GOB are the gates of T and T_OUT of halves A and B; SXP, SYQ are the drains of T_A and T_B, where the sinks sum; NMOS copies of T and T_OUT of each half; P = I_TA + IOUT_B sunk at XO, Q = I_TB + IOUT_A sunk at YO; PMOS diodes of P and Q mirrored: YO sourced P, XO sourced Q; VCN, VCP are the NMOS and PMOS cascode gates from far_core |
 | far_core | XG YG XO YO IO_A IO_B IBN VDD VSS | squarer + two sqrt halves + cpass, with its own bias and cascode gates; the drawn block. XG, YG are the squarer's gates; XO takes IXY in and YO gives it out; IO_A, IO_B take the DAC's currents into the T_O diodes; IBN takes the 1 uA that far_bias sources |
-| far_dac | D0 D1 D2 D3 D4 D5 DH IB IO_A IO_B VDD VSS | D0 is the LSB; DH adds half a step (off in the search, on after DONE, so the trimmed current lies within half a step of IREF's); IB is the 1.0 uA reference that far_bias sinks from the DAC's own PMOS diode; IO_A, IO_B source IO_nom*(0.6 + code/63) each into diodes near 0.6-0.9 V |
+| far_dac | D0 D1 D2 D3 D4 D5 DH IB IO_A IO_B VDD VSS | D0 is the LSB; DH adds half a step (off in the search, on after DONE, so the trimmed current lies within half a step of IREF's); IB is the 1.0 uA reference that far_bias sinks from the DAC's own PMOS diode; IO_A, IO_B source IO_nom*(0.6 + code/63) each into diodes near 0.6-0.9 V, IO_nom = IB/2 (the input diode has 126 units) |
 | far_bias | IBIAS IB_DAC IBN_CORE IBN_CMP IBN_NULL VDD VSS | IBIAS: 1.0 uA +-14% into an NMOS diode (the DAC's range scales with it: trim.sp in the sign-off run ends at code 57 at ss_1v62_70C with 0.86 uA and at code 4 at ff_1v98_0C with 1.14 uA, schematic); IB_DAC sinks 1.0 uA from far_dac; IBN_CORE and IBN_CMP source bias currents into NMOS diodes of the core and the comparator; IBN_NULL sources 0.1 uA (IBIAS/10) into far_null's reference |
 | far_cmp | INA INB CLK CMP_EN ON CMP IBN VDD VSS | NMOS diode inputs (0.85-0.92 V in search + with the pedestals, trim.sp), a 1.0 uA pedestal into each while ON; clocked latch evaluates while CLK is low and CMP_EN high; SR latch holds CMP; IBN takes 1 uA into a stacked diode pair, the tail mirror (NB) and the cascode gate (IBN itself); ON low powers it down; CMP = 1 when the current into INA exceeds the current into INB |
 | far_null | N0 N1 N2 N3 N4 N5 XO YO IBN VDD VSS | the offset null: a floating current (31.5 - N) u, u = IBIAS/80 (12.5 nA), into XO and out of YO; N0 is the LSB; binary NMOS units steered between XO and YO above their cascodes, two matched PMOS half-sources of 31.5 u; no switch in the resistor's path |
