@@ -290,3 +290,6 @@ Each failure met while designing, with its cause and fix. Runs are schematic unl
   (runs/lever_table.txt), four times the area of the T_OUT copies costs 7.8 deg on the extracted
   core (61.7 to 53.9, limit 60) and four times the replicas' 10.4 deg, for an X/Y spread cut only by
   0.85 and 0.94; the current-pass mirrors at twice their area cost 1.1 deg for 0.92. None was built.
+- **Fault F2 no longer applied:** its patch removes a bit-5 unit source from cells/far_dac.spice, and
+  its context held the cascode line, which mult = m had changed; the sign-off would have failed the
+  fault. Fix: the patch taken again from the generated cell.
