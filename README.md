@@ -102,7 +102,9 @@ kit under `PDK_ROOT`; each installs the Python packages it needs):
     make test     # the tests: pytest, then the sign-off run whole on signoff/far.toml and far_core.toml
 
 Records too long for CI are make targets whose results go to runs/: `make model-yield` (the trim's
-yield over 1000 model draws at ss_1v62_70C, about 10 minutes on two cores) and `make crossings`.
+yield over 1000 model draws at ss_1v62_70C, about 10 minutes on two cores), `make crossings`, and
+`make mc-trim-ff` (mc_trim's 30 samples at ff_1v98_0C, about 75 minutes on two cores; `make mc-trim-ss`
+runs the same at ss_1v62_70C).
 
 `make trim` builds the search logic (`make cosim`: Verilator through ngspice's `vlnggen`) and the
 core's layout (`make layout`: Magic, into build/layout), and runs `signoff sim signoff/far.toml trim
@@ -125,8 +127,8 @@ pending list, and SIGNOFF FAIL that something failed that is not.
 | meas/ | measurement code (fits, admittance, loop gain, noise, saturation margins, search emulation), tested in tests/ |
 | model/ | the model of the resistor's errors (far_model.py) and noise (far_noise.py), with parameters from block benches |
 | flow/ | the search logic through the kit's stock OpenROAD flow (sky130_fd_sc_hd), slow and fast corners |
-| tools/ | setup.sh (what the commands install), gen_far_dac.py (writes cells/far_dac.spice), crossings.toml and sweep.sh (`make crossings`), model_yield.py (`make model-yield`), layout_png.py, plots.py |
-| runs/ | records of the make targets too long for CI: crossings.txt, model_yield.txt (each written by its target) |
+| tools/ | setup.sh (what the commands install), gen_far_dac.py (writes cells/far_dac.spice), crossings.toml and sweep.sh (`make crossings`), model_yield.py (`make model-yield`), mc_trim_record.py (`make mc-trim-ff`, `make mc-trim-ss`), layout_png.py, plots.py |
+| runs/ | records of the make targets too long for CI: crossings.txt, model_yield.txt, mc_trim_ff_1v98_0C.txt (each written by its target) |
 | signoff/ | far.toml (benches, cells, own rows, faults), far_core.toml (the drawn core: DRC, LVS, core_alone on its extraction, faults F1 and F3), the locked limits files (equal copies), pending |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults F1-F5 in tests/faults/ |
 | doc/ | datasheet.md and its plots (img/, written by tools/plots.py), ports.md (block ports and the trim steering), design_review.rst (the review table) |
