@@ -239,7 +239,7 @@ def interpolate(x, y, xq: float) -> float:
 
 @dataclass(frozen=True)
 class Sweep:
-    """One sweep of the test source beside the DAC: the test current and I(IO_A), I(IO_B), I(INA),
+    """One sweep of the test current beside the DAC: the test current and I(IO_A), I(IO_B), I(INA),
     I(INB) at each point (A)."""
     test: np.ndarray
     io_a: np.ndarray
@@ -247,14 +247,23 @@ class Sweep:
     ina: np.ndarray
     inb: np.ndarray
 
+    @property
+    def mean(self) -> np.ndarray:
+        return 0.5 * (self.io_a + self.io_b)
 
-# the held input, and the sweeps where they meet, agree within 0.1 nA
+    @property
+    def half_difference(self) -> np.ndarray:
+        return 0.5 * (self.io_a - self.io_b)
+
+
+# the split sweeps hold IO_A - IO_B within 0.1 nA over their points, and the prediction meets the rig
+# there within 0.1 nA
 HELD_SPREAD = 1e-10
 
 
-def load_sweep(path, common: bool, points: int) -> Sweep:
-    """A sweep file with its number of points: IO_A alone (common False) or IO_A and IO_B together.
-    The test current and the swept inputs must rise; IO_B, when held, stays within HELD_SPREAD."""
+def load_sweep(path, points: int) -> Sweep:
+    """A sweep file with its number of points. The test current and both inputs must rise together,
+    their difference stay within HELD_SPREAD."""
     cols = read_columns(path, 5)
     for c in cols:
         if len(c) != points:
@@ -262,11 +271,11 @@ def load_sweep(path, common: bool, points: int) -> Sweep:
         if not np.all(np.isfinite(c)):
             raise MeasureError(f"{path}: a value is not finite")
     s = Sweep(*cols)
-    for name, col in (("test current", s.test), ("IO_A", s.io_a)) + ((("IO_B", s.io_b),) if common else ()):
+    for name, col in (("test current", s.test), ("IO_A", s.io_a), ("IO_B", s.io_b)):
         if not np.all(np.diff(col) > 0):
             raise MeasureError(f"{path}: {name} does not rise")
-    if not common and np.ptp(s.io_b) > HELD_SPREAD:
-        raise MeasureError(f"{path}: the held IO_B moves by {np.ptp(s.io_b):.3g} A")
+    if np.ptp(s.half_difference) > HELD_SPREAD:
+        raise MeasureError(f"{path}: IO_A - IO_B moves by {2 * np.ptp(s.half_difference):.3g} A")
     return s
 
 
@@ -274,53 +283,44 @@ class Prediction:
     """I(INA) and I(INB) in each search, from the DAC's parameters and the core's sweeps at resistor
     code HOLD and the null's code, and the null's parameters for another null code.
 
-    With x, y the steps of IO_A and IO_B from the held point and m = (x + y)/2, the common sweep gives
-    I_ab(m) = I(m, m) and the sweep of IO_A alone I_a(x) = I(x, 0). Since x and y differ by the DAC's
-    A/B mismatch only, the cross term of x and y is taken from the common sweep and their difference
-    from the slopes:
-      I(x, y) = I_ab(m) + (x - m) (2 I_a'(m) - I_ab'(m))
-    and a null code n other than the sweeps' adds I_null,YO(n) - I_null,YO(null) on INA.
+    With m = (IO_A + IO_B)/2 and d = (IO_A - IO_B)/2, split p holds d above the DAC's own and split n
+    below it, each over m; at a code's (m, d), I is interpolated in m along each split, then taken
+    linearly in d from them (between or beside them: the splits are kept narrow, because the
+    curvature in d left about 0.1 nA at +-20 nA):
+      I(m, d) = I_n(m) + (d - d_n) (I_p(m) - I_n(m)) / (d_p - d_n)
+    A null code n other than the sweeps' adds I_null,YO(n) - I_null,YO(null) on INA.
     """
 
-    SLOPE_STEP = 5e-9   # A, half the span of the slopes' differences
-
-    def __init__(self, null: NullState, dac: Dac, sweeps: dict, null_code: int):
+    def __init__(self, null: NullState, dac: Dac, sweeps: dict, null_code: int, held_rows=None):
         self.null = null
         self.dac = dac
         self.sweeps = sweeps
         self.null_code = null_code
-        sa = sweeps[(0, "a")]
-        self.a0 = float(np.mean(sa.io_a - sa.test))
-        self.b0 = float(np.mean(sa.io_b))
         for ph in (0, 1):
-            sa, sab = sweeps[(ph, "a")], sweeps[(ph, "ab")]
-            at_a = [interpolate(sa.io_a - self.a0, y, 0.0) for y in (sa.ina, sa.inb)]
-            at_ab = [interpolate(self._m(sab), y, 0.0) for y in (sab.ina, sab.inb)]
-            for u, v in zip(at_a, at_ab):
-                if abs(u - v) > HELD_SPREAD:
-                    raise MeasureError(f"phase {ph}: the two sweeps disagree at the held code: "
-                                       f"{u:.6e} against {v:.6e} A")
+            p, n = sweeps[(ph, "p")], sweeps[(ph, "n")]
+            if not p.half_difference[0] > n.half_difference[0]:
+                raise MeasureError(f"phase {ph}: split p does not hold IO_A - IO_B above split n")
+        if held_rows is not None:
+            want = self.rows(0, HOLD, null_code)
+            for got, w in zip(held_rows, want):
+                if abs(got - w) > HELD_SPREAD:
+                    raise MeasureError(f"code {HOLD}: the DAC's row {got:.6e} A against {w:.6e} A "
+                                       f"from the sweeps")
 
-    def _m(self, s: Sweep):
-        return 0.5 * ((s.io_a - self.a0) + (s.io_b - self.b0))
-
-    def _at(self, ph: int, column: str, x: float, y: float) -> float:
-        sa, sab = self.sweeps[(ph, "a")], self.sweeps[(ph, "ab")]
-        ya, yab = getattr(sa, column), getattr(sab, column)
-        xa, m_ab = sa.io_a - self.a0, self._m(sab)
-        m, h = 0.5 * (x + y), self.SLOPE_STEP
-        slope_a = (interpolate(xa, ya, m + h) - interpolate(xa, ya, m - h)) / (2 * h)
-        slope_ab = (interpolate(m_ab, yab, m + h) - interpolate(m_ab, yab, m - h)) / (2 * h)
-        return interpolate(m_ab, yab, m) + (x - m) * (2 * slope_a - slope_ab)
+    def _at(self, ph: int, column: str, m: float, d: float) -> float:
+        p, n = self.sweeps[(ph, "p")], self.sweeps[(ph, "n")]
+        i_p, i_n = (interpolate(s.mean, getattr(s, column), m) for s in (p, n))
+        d_p, d_n = float(np.mean(p.half_difference)), float(np.mean(n.half_difference))
+        return i_n + (d - d_n) * (i_p - i_n) / (d_p - d_n)
 
     def rows(self, ph: int, code: int, n: int) -> tuple[float, float]:
         """(I(INA), I(INB)) in search + (ph 0) or search - (ph 1)."""
         if ph not in (0, 1):
             raise MeasureError(f"phase {ph} out of range")
         a, b = self.dac.current(code)
-        x, y = a - self.a0, b - self.b0
-        ina = self._at(ph, "ina", x, y) + self.null.current(n)[1] - self.null.current(self.null_code)[1]
-        return ina, self._at(ph, "inb", x, y)
+        m, d = 0.5 * (a + b), 0.5 * (a - b)
+        ina = self._at(ph, "ina", m, d) + self.null.current(n)[1] - self.null.current(self.null_code)[1]
+        return ina, self._at(ph, "inb", m, d)
 
     def d(self, ph: int, code: int, n: int) -> float:
         ina, inb = self.rows(ph, code, n)

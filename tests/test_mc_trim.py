@@ -68,31 +68,32 @@ def dac_text(offset=0.0, n=HOLD):
     return "\n".join(rows) + "\n"
 
 
-def write_sweeps(folder, offset=0.0, n=HOLD, cross=0.0, held_drift=0.0):
-    """sweep_PH_a.txt and sweep_PH_ab.txt at resistor code HOLD and null code n, in wrdata's columns;
-    the held IO_B drifts by held_drift over the sweep of IO_A alone."""
+def write_sweeps(folder, offset=0.0, n=HOLD, cross=0.0, drift=0.0, half_split=20e-9):
+    """sweep_PH_p.txt and sweep_PH_n.txt at resistor code HOLD and null code n, in wrdata's columns;
+    IO_A - IO_B drifts by drift over each sweep."""
     a0, b0 = io(HOLD)
     for ph in (0, 1):
-        for kind in ("a", "ab"):
-            a = a0 + SOURCE
-            b = b0 + SOURCE if kind == "ab" else b0 + held_drift * SOURCE / SOURCE[-1]
+        for split, sign in (("p", 1), ("n", -1)):
+            a = a0 + SOURCE + sign * half_split + drift * SOURCE / SOURCE[-1]
+            b = b0 + SOURCE - sign * half_split
             ina = ina_of(ph, a, b, offset, n, cross)
             inb = np.full_like(ina, IREF if ph == 0 else 0.0)
-            with open(folder / f"sweep_{ph}_{kind}.txt", "w") as f:
+            with open(folder / f"sweep_{ph}_{split}.txt", "w") as f:
                 for row in zip(SOURCE, SOURCE, SOURCE, a, SOURCE, b, SOURCE, ina, SOURCE, inb):
                     f.write(" ".join(f"{x:.12e}" for x in row) + "\n")
 
 
 def load(folder):
-    return {(ph, k): load_sweep(folder / f"sweep_{ph}_{k}.txt", k == "ab", len(SOURCE))
-            for ph in (0, 1) for k in ("a", "ab")}
+    return {(ph, s): load_sweep(folder / f"sweep_{ph}_{s}.txt", len(SOURCE))
+            for ph in (0, 1) for s in ("p", "n")}
 
 
 def chip(folder, offset=0.0, n=None, cross=0.0):
     null = parse_null_state(null_text(offset))
     n = null_code(null, 0.0) if n is None else n
     write_sweeps(folder, offset, n, cross)
-    return Prediction(null, parse_dac(dac_text(offset, n))[0], load(folder), n)
+    dac, rows = parse_dac(dac_text(offset, n))
+    return Prediction(null, dac, load(folder), n, held_rows=rows[HOLD][2:])
 
 
 # ---- interpolation -----------------------------------------------------------
@@ -196,27 +197,30 @@ def test_dac_missing_repeated_or_garbled_fails():
 
 def test_sweep_file_missing_garbled_or_wrong_fails(tmp_path):
     write_sweeps(tmp_path)
-    good = tmp_path / "sweep_0_a.txt"
-    assert len(load_sweep(good, False, len(SOURCE)).ina) == len(SOURCE)
+    good = tmp_path / "sweep_0_p.txt"
+    s = load_sweep(good, len(SOURCE))
+    assert len(s.ina) == len(SOURCE)
+    assert s.half_difference[0] == pytest.approx(20e-9 + (io(HOLD)[0] - io(HOLD)[1]) / 2, rel=1e-9)
     with pytest.raises(MeasureError):
-        load_sweep(tmp_path / "missing.txt", False, len(SOURCE))
+        load_sweep(tmp_path / "missing.txt", len(SOURCE))
     with pytest.raises(MeasureError):
-        load_sweep(CASES / "mc_trim_sweep_garbled.txt", False, 4)
+        load_sweep(CASES / "mc_trim_sweep_garbled.txt", 4)
     with pytest.raises(MeasureError):
-        load_sweep(good, False, len(SOURCE) + 1)            # a point short
-    with pytest.raises(MeasureError):
-        load_sweep(good, True, len(SOURCE))                 # IO_B held, not swept
+        load_sweep(good, len(SOURCE) + 1)                   # a point short
     lines = good.read_text().splitlines()
     bad = tmp_path / "bad.txt"
     bad.write_text("\n".join(lines[:7] + [lines[7].replace(lines[7].split()[7], "nan")] + lines[8:]))
     with pytest.raises(MeasureError):
-        load_sweep(bad, False, len(SOURCE))
+        load_sweep(bad, len(SOURCE))
+    bad.write_text("\n".join(lines[::-1]))                  # falling
+    with pytest.raises(MeasureError):
+        load_sweep(bad, len(SOURCE))
     bad.write_text("")
     with pytest.raises(MeasureError):
-        load_sweep(bad, False, len(SOURCE))
-    write_sweeps(tmp_path, held_drift=0.2e-9)
+        load_sweep(bad, len(SOURCE))
+    write_sweeps(tmp_path, drift=0.3e-9)
     with pytest.raises(MeasureError):
-        load_sweep(tmp_path / "sweep_0_a.txt", False, len(SOURCE))   # the held input moves
+        load_sweep(tmp_path / "sweep_0_p.txt", len(SOURCE))  # IO_A - IO_B moves
 
 
 def test_prediction_known_crossing(tmp_path):
@@ -241,37 +245,43 @@ def test_prediction_known_crossing(tmp_path):
     r = predict_trim(chip(tmp_path, offset=40e-9), 0.0, 0.0)
     assert r.null_code == 34 and r.code == 59
     # out of the sweeps' reach fails
-    wide = Prediction(pred.null, parse_dac(dac_text().replace("dac 0 32 ", "dac 0 32 9"))[0], pred.sweeps, 33)
+    wide = Prediction(pred.null, parse_dac(dac_text().replace("dac 0 32 ", "dac 0 32 9"))[0], pred.sweeps,
+                      33)
     with pytest.raises(MeasureError):
         wide.rows(0, 63, 33)
 
 
-def test_prediction_takes_the_cross_term_from_the_common_sweep(tmp_path):
-    # 2 nA of cross term at codes 0 and 63, which the sweep of IO_A alone does not see; the slope of
-    # that sweep misses c*m of it, which leaves c (2 m d + d^2), d = (y - x)/2: 0.02 nA at the ends
+def test_prediction_between_the_splits_with_a_cross_term(tmp_path):
+    # 2 nA of cross term of IO_A and IO_B at codes 0 and 63; across the splits only the term's
+    # curvature in d is left, -c (d - d_n)(d_p - d), a few pA
     cross = 2e-9 / (0.5e-6 * 0.505e-6 / 1e-6)
     pred = chip(tmp_path, n=32, cross=cross)
+    d_hold = (io(HOLD)[0] - io(HOLD)[1]) / 2
+    d_p, d_n = d_hold + 20e-9, d_hold - 20e-9
     for c in (0, 7, 31, 33, 50, 63):
         a, b = io(c)
-        x, y = a - io(HOLD)[0], b - io(HOLD)[1]
-        m, d = (x + y) / 2, (y - x) / 2
-        residual = cross / 1e-6 * (2 * m * d + d * d)
+        d = (a - b) / 2
+        residual = -cross / 1e-6 * (d - d_n) * (d_p - d)
         for ph in (0, 1):
             sign = 1 if ph == 0 else -1
             assert pred.rows(ph, c, 32)[0] == pytest.approx(
                 ina_of(ph, a, b, 0.0, 32, cross) + sign * residual, abs=1e-14)
-            assert abs(residual) < 0.025e-9
+        assert abs(residual) < 4e-12
     a, b = io(0)
     assert abs(ina_of(0, a, b, 0.0, 32, cross) - ina_of(0, a, b, 0.0, 32)) > 1.9e-9
 
 
-def test_prediction_sweeps_disagreeing_at_the_held_code_fails(tmp_path):
+def test_prediction_against_the_dac_row_or_with_splits_swapped_fails(tmp_path):
     write_sweeps(tmp_path)
-    sweeps = load(tmp_path)
-    write_sweeps(tmp_path, offset=1e-9)
-    sweeps[(1, "ab")] = load_sweep(tmp_path / "sweep_1_ab.txt", True, len(SOURCE))
+    null = parse_null_state(null_text(0.0))
+    dac, rows = parse_dac(dac_text())
+    Prediction(null, dac, load(tmp_path), HOLD, held_rows=rows[HOLD][2:])
     with pytest.raises(MeasureError):
-        Prediction(parse_null_state(null_text(0.0)), parse_dac(dac_text())[0], sweeps, HOLD)
+        Prediction(null, dac, load(tmp_path), HOLD, held_rows=(rows[HOLD][2] + 0.2e-9, rows[HOLD][3]))
+    swapped = load(tmp_path)
+    swapped[(1, "p")], swapped[(1, "n")] = swapped[(1, "n")], swapped[(1, "p")]
+    with pytest.raises(MeasureError):
+        Prediction(null, dac, swapped, HOLD)
 
 
 # ---- the searches on made-up tables ------------------------------------------
@@ -588,7 +598,8 @@ def test_driver_finds_subckts_and_flags_failed_runs():
 def test_driver_fills_every_placeholder():
     run = _run_module()
     here = run.HERE
-    for name, subs in (("measure", {"VDD": "1.62", "STEP": "1e-08"}),
+    for name, subs in (("measure", {"VDD": "1.62"}),
+                       ("predict", {"VDD": "1.62", "NULL": "40", "STEP": "1e-07", "HALF_SPLIT": "2e-08"}),
                        ("check", {"VDD": "1.62", "NULL": "40", "PLUS_CODES": "30 31",
                                   "MINUS_CODES": "31"}),
                        ("sweep", {"VDD": "1.62", "NULL": "40", "CODE": "31"})):
@@ -601,7 +612,7 @@ def test_driver_fills_every_placeholder():
 def test_steps_sent_to_the_session_hold_no_comment_in_a_block():
     # ngspice in pipe mode runs a '*' line inside a block as a command
     run = _run_module()
-    for name in ("check", "sweep"):
+    for name in ("predict", "check", "sweep"):
         depth = 0
         for line in (run.HERE / f"{name}.ctl").read_text().splitlines():
             word = line.split()[0] if line.split() else ""

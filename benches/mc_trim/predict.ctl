@@ -42,10 +42,11 @@ foreach dh 0 0 0 0 0 0 0 1
 end
 alter vdh dc = 0
 
-* ---- the core's sweeps: files sweep_PH_a.txt, sweep_PH_ab.txt ----------------
-* resistor code 32, null code @NULL@; the test source adds -0.6 .. +0.6 uA to IO_A alone (Fib's gain
-* 0), then to IO_A and IO_B together (gain 1), past codes 0 and 63 (about -0.51 and +0.49 uA from
-* code 32). Columns: the test current, I(IO_A), I(IO_B), I(INA), I(INB).
+* ---- the core's sweeps: files sweep_PH_SPLIT.txt -----------------------------
+* resistor code 32, null code @NULL@; the test current adds -0.6 .. +0.6 uA to IO_A and IO_B together,
+* past codes 0 and 63 (about -0.51 and +0.49 uA from code 32), with IO_A raised and IO_B lowered by
+* @HALF_SPLIT@ A (split p), then the reverse (split n). Columns: the test current, I(IO_A), I(IO_B),
+* I(INA), I(INB).
 let code[0] = 32
 let k[0] = 0
 while k < 6
@@ -56,13 +57,13 @@ end
 foreach ph 0 1
   let vb[0] = $ph*vs
   alter vph dc = $&vb
-  alter fib gain = 0
+  alter iab dc = @HALF_SPLIT@
   dc iia -0.6u 0.6u @STEP@
-  wrdata sweep_{$ph}_a.txt i(via) i(vca) i(vcb) i(vma) i(vmb)
+  wrdata sweep_{$ph}_p.txt i(via) i(vca) i(vcb) i(vma) i(vmb)
   destroy all
-  alter fib gain = 1
+  alter iab dc = -@HALF_SPLIT@
   dc iia -0.6u 0.6u @STEP@
-  wrdata sweep_{$ph}_ab.txt i(via) i(vca) i(vcb) i(vma) i(vmb)
+  wrdata sweep_{$ph}_n.txt i(via) i(vca) i(vcb) i(vma) i(vmb)
   destroy all
 end
-alter fib gain = 0
+alter iab dc = 0

@@ -40,11 +40,12 @@ Vca   ioa   ica 0
 Vcb   iob   icb 0
 Vnx   nxo   xo  0
 Vny   nyo   yo  0
-* beside the DAC's outputs: a test current into IO_A, and its copy into IO_B when Fib's gain is 1;
-* zero but in the sweeps
+* beside the DAC's outputs: a test current into IO_A and its copy into IO_B, and a split current
+* taken from IO_B into IO_A; zero but in the sweeps
 Iia   0     iat dc 0
 Via   iat   ioa 0
-Fib   0     iob Via 0
+Fib   0     iob Via 1
+Iab   iob   ioa dc 0
 
 * ---- wire loads between blocks -----------------------------------------------
 Cw_XG  xg  0 5f

@@ -19,16 +19,17 @@ sys.path.insert(0, str(ROOT))
 
 from meas.ngrun import BAD, BenchError, env, prepare, subckts  # noqa: E402,F401
 from meas.fit import MeasureError, read_columns  # noqa: E402
-from meas.mc_trim import (OFFSET_CODES, Prediction, check_repeat, load_sweep, null_code,  # noqa: E402
-                          parse_dac, parse_figure, parse_null_state, predict_trim, repeat_codes,
-                          sample_figures, sat_margin)
+from meas.mc_trim import (HOLD, OFFSET_CODES, Prediction, check_repeat, load_sweep,  # noqa: E402
+                          null_code, parse_dac, parse_figure, parse_null_state, predict_trim,
+                          repeat_codes, sample_figures, sat_margin)
 
 # ---- blocks and kit cells, each taken where the netlist does not hold it -----
 BLOCKS = ["far_bias", "far_dac", "far_tg", "far_trimsw", "far_cmp", "far_null"]
 KIT_CELLS = ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1",
              "sky130_fd_sc_hd__nor2_1"]
-SOURCE_STEP = 100e-9         # A, the test source's step over -0.6 .. +0.6 uA
+SOURCE_STEP = 100e-9         # A, the test current's step over -0.6 .. +0.6 uA
 SOURCE_POINTS = 13
+HALF_SPLIT = 5e-9            # A, IO_A above and IO_B below the DAC's in split p, the reverse in n
 SWEEP_POINTS = 21
 UNTRIMMED_POINTS = 11
 OFFSET_POINTS = 2
@@ -136,11 +137,11 @@ def main() -> int:
 
         # 2. the DAC and the core's sweeps at the null's code, then the trim on the prediction
         out2 = session.step("predict", fill("predict", controls["predict"], dict(
-            subs, NULL=str(n), STEP=f"{SOURCE_STEP:g}")))
-        dac, _ = parse_dac(out2)
-        sweeps = {(ph, kind): load_sweep(run_dir / f"sweep_{ph}_{kind}.txt", kind == "ab", SOURCE_POINTS)
-                  for ph in (0, 1) for kind in ("a", "ab")}
-        pred = Prediction(null, dac, sweeps, n)
+            subs, NULL=str(n), STEP=f"{SOURCE_STEP:g}", HALF_SPLIT=f"{HALF_SPLIT:g}")))
+        dac, dac_rows = parse_dac(out2)
+        sweeps = {(ph, split): load_sweep(run_dir / f"sweep_{ph}_{split}.txt", SOURCE_POINTS)
+                  for ph in (0, 1) for split in ("p", "n")}
+        pred = Prediction(null, dac, sweeps, n, held_rows=dac_rows[HOLD][2:])
         result = predict_trim(pred, th_plus, th_minus)
         if result.null_code != n:
             raise MeasureError(f"the trim's null code {result.null_code} is not the sweeps' {n}")

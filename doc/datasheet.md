@@ -146,11 +146,12 @@ far_top's order) is simulated in one ngspice session, so every analysis of a sam
 draw. The null state is read at null code 0 and at each bit alone, and the comparator's thresholds
 come from strobed transients. At the null's code, the DAC is read at code 0, at each bit alone and
 with its half step, and the core's comparator-input currents in both searches are swept by a test
-current added to IO_A alone and to IO_A and IO_B together. meas/search.py emulates rtl/far_sar.sv on
-the predicted currents, the rig is then run at the predicted codes and must agree with the prediction
-within 0.1 nA, and a sweep at the trimmed code gives R, linearity and offset at X (the row's figure)
-and at Y. The following table summarises the samples of the last sign-off run, which predicted the
-codes from tables of 64 operating points a search.
+current added to IO_A and IO_B together, once with 5 nA moved from IO_B to IO_A and once the
+reverse, and each code's currents are taken from the two sweeps linearly in IO_A − IO_B.
+meas/search.py emulates rtl/far_sar.sv on the predicted currents, the rig is then run at the
+predicted codes and must agree with the prediction within 0.1 nA, and a sweep at the trimmed code
+gives R, linearity and offset at X (the row's figure) and at Y. The following table summarises the samples of the last sign-off run,
+which predicted the codes from tables of 64 operating points a search.
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
