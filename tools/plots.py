@@ -85,40 +85,74 @@ def sample_figure(path, name):
     return float(hits[0])
 
 
-def model_histogram(path=Path("runs/model_yield.txt")):
-    """(bin edges in kOhm, counts) of the model's draws from the record's histogram section."""
+def model_histogram(path, side="X"):
+    """(bin edges in kOhm, counts, draws) of the model's draws at X or Y from a yield record."""
+    text = path.read_text()
     edges, counts = [], []
-    rows = path.read_text().split("## Histogram of R after trim")[1].split("##")[0].splitlines()
+    rows = text.split(f"## Histogram of R at {side} after trim")[1].split("##")[0].splitlines()
     for ln in rows[1:]:
         parts = ln.split()
         if len(parts) == 2 and "-" in parts[0]:
             lo, hi = (float(x) for x in parts[0].split("-"))
             edges.append(lo)
             counts.append(int(parts[1]))
-    draws = re.findall(r"(?m)^draws\s+(\d+),", path.read_text())
+    draws = re.findall(r"(?m)^draws\s+(\d+) ", text)
     if len(counts) < 10 or len(draws) != 1:
-        raise SystemExit(f"{path}: no histogram or no count of draws")
+        raise SystemExit(f"{path}: no histogram at {side} or no count of draws")
     return np.array(edges + [hi]), np.array(counts), int(draws[0])
 
 
+def record_samples(path):
+    """R at X and at Y (kOhm) of each sample a mc_trim record holds; a miss the bench could not take
+    has no R and is counted apart."""
+    rx, ry, lost = [], [], 0
+    head = None
+    for ln in path.read_text().splitlines():
+        f = ln.split()
+        if f and f[0] == "sample":
+            head = f
+            continue
+        if head is None or not f or not f[0].isdigit():
+            continue
+        if f[head.index("R_X/kOhm")] == "-":
+            lost += 1
+            continue
+        rx.append(float(f[head.index("R_X/kOhm")]))
+        ry.append(float(f[head.index("R_Y/kOhm")]))
+    if head is None or len(rx) < 2:
+        raise SystemExit(f"{path}: no samples")
+    return np.array(rx), np.array(ry), lost
+
+
 def mismatch_histogram(run):
+    """R after trim at X and at Y: the sign-off's samples at ss_1v62_70C, the record's at ff_1v98_0C,
+    each with the model's 1000 draws scaled to the samples."""
     logs = sorted((run / "mc_trim").glob("ss_1v62_70C_sample_*/command.log"))
     if len(logs) < 2:
         raise SystemExit(f"{run / 'mc_trim'}: no samples")
-    r = np.array([sample_figure(p, "r_kohm") for p in logs])
-    fig, ax = plt.subplots(figsize=(5.5, 3.0), dpi=90)
-    ax.hist(r, bins=np.arange(186, 215, 1.0), color="tab:blue", edgecolor="k", lw=0.5,
-            label=f"transistors: {len(r)} samples (mc_trim, extracted core)")
-    edges, counts, draws = model_histogram()
-    ax.stairs(counts * len(r) / draws, edges, color="tab:red", lw=1.2,
-              label=f"model: {draws} draws scaled to {len(r)} (make model-yield)")
-    for edge in (192, 208):
-        ax.axvline(edge, color="k", lw=0.8, ls=":")
-    ax.set_xlabel("R after trim (kOhm)")
-    ax.set_ylabel("samples")
-    ax.set_title("R after trim under mismatch at ss_1v62_70C; dotted: ±4%", fontsize=8)
-    ax.legend(fontsize=6)
-    ax.grid(alpha=0.3)
+    ss = (np.array([sample_figure(p, "r_kohm") for p in logs]),
+          np.array([sample_figure(p, "r_y_kohm") for p in logs]), 0,
+          "sign-off run, mc_trim")
+    ff = record_samples(Path("runs/mc_trim_ff_1v98_0C.txt")) + ("make mc-trim-ff",)
+    fig, axes = plt.subplots(2, 2, figsize=(7.5, 5.0), dpi=90, sharex=True)
+    for row, (corner, (rx, ry, lost, source)) in enumerate((("ss_1v62_70C", ss), ("ff_1v98_0C", ff))):
+        for col, (side, r) in enumerate((("X", rx), ("Y", ry))):
+            ax = axes[row][col]
+            ax.hist(r, bins=np.arange(184, 217, 1.0), color="tab:blue", edgecolor="k", lw=0.5,
+                    label=f"transistors: {len(r)} samples ({source})" +
+                          (f", {lost} not taken" if lost else ""))
+            edges, counts, draws = model_histogram(Path(f"runs/model_yield_{corner}.txt"), side)
+            ax.stairs(counts * len(r) / draws, edges, color="tab:red", lw=1.2,
+                      label=f"model: {draws} draws scaled")
+            for edge in (192, 208):
+                ax.axvline(edge, color="k", lw=0.8, ls=":")
+            ax.set_title(f"R at {side} after trim, {corner}; dotted: ±4%", fontsize=8)
+            ax.legend(fontsize=5.5)
+            ax.grid(alpha=0.3)
+            if row == 1:
+                ax.set_xlabel("R after trim (kOhm)")
+            if col == 0:
+                ax.set_ylabel("samples")
     fig.tight_layout()
     fig.savefig(OUT / "mismatch_r.png")
 

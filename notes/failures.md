@@ -293,3 +293,37 @@ Each failure met while designing, with its cause and fix. Runs are schematic unl
 - **Fault F2 no longer applied:** its patch removes a bit-5 unit source from cells/far_dac.spice, and
   its context held the cascode line, which mult = m had changed; the sign-off would have failed the
   fault. Fix: the patch taken again from the generated cell.
+- **The comparator's window was too narrow at ff_1v98_0C:** model_err lost 6 of 60 samples there as
+  "outside ±128 nA". Their thresholds really lay beyond the window (up to about ±175 nA), and the
+  conditioning strobes at D ± 200 nA gave wrong decisions far from the threshold, so the window could
+  not simply be widened. Fix: both comparator benches bisect ±512 nA after fixed ±600 nA strobes.
+- **The latch's cross pair set the thresholds' spread at ff:** at 2/0.3 it gave about 55 of the
+  64 nA RMS of th+, through a preamp gain of only 1.7 at ff_1v98_0C (3.2 at ss_1v62_70C). Fix: cross
+  pair 4/1 and latch inputs 8/2: th+ sigma 39 nA at ff (from about 55), 27 nA at ss (from 32).
+- **`alter @iap[pwl]` in a command bench's control file** tripped the bench's check for a leftover
+  placeholder ('@'), and the first record missed every sample. Fix: `alter iap pwl = [...]`.
+- **mc_trim predicted the null from the null's own output current:** the null's current reaches INA
+  only through the core's and the null's output conductance, 0.28 nA off on one sample. Fix: the
+  prediction takes INA's own bit weights (0.008 nA).
+- **The core is not separable in IO_A and IO_B:** sweeps of each alone missed a cross term of about
+  0.4 nA at the ends of the code range. Fix: a sweep of IO_A and IO_B together, and their difference
+  from a split of ±5 nA (±20 nA left a 0.11-0.13 nA bias from the curvature).
+- **A sweep of IO_A alone drove INA out of the searches' range** at low codes in search −, so its
+  slopes were wrong: the repeat missed by 0.68-0.83 nA on two ff samples. Fix: the split sweep above.
+- **Every DC sweep point of the trim rig ends in gmin stepping,** with KLU or sparse, with or without
+  noopiter or rshunt, so a point costs as much as an .op (about 1 s); a 121-point sweep took 690 s.
+  Fix: 13 points at 100 nA and cubic interpolation (about 0.01 nA). The cause was not found: reduced
+  decks show it with far_bias and far_trimsw together.
+- **ngspice in pipe mode:** `source` of a control file replaces the circuit, and a `*` line inside a
+  block is run as a command. Fix: the steps are sent as plain text with no comment inside a block, a
+  test checks it, and "no such command" fails the sample.
+- **Halving IB_DAC in far_bias came out wrong:** a 2 um wide copy gave 0.44 uA for 0.5 (narrow-width
+  effect). Fix: IB_DAC stays 1 uA and far_dac's diode takes 126 units (nominal IO 0.504 uA).
+- **L = 4 did not double K:** halving the squarer's L raised K only 1.84 times and the trim at
+  ss_1v62_70C ended at code 63 (205 kOhm). Fix: L = 3.5 (2.1 times; code 45).
+- **The wider level-shift mirror broke the follower loop:** at 4/1 the loop kept 49.8 deg at
+  ss_1v62_70C and +150 mV (more gm(MPI), more C at GP); a 6x6 MIM left 57.0 deg at ff_1v98_0C. Fix:
+  a 7x7 MIM at DIN, 62.9 deg or more, for about 1.5 deg of the core's margin on 1 pF.
+- **The centred squarer costs linearity over ±300 mV:** its Vb falls to 0.21 V at tt, so the
+  stretch row linearity_300 went from 0.32-0.96% to 0.91-3.28% (worst at ff_1v98_0C). Not mended:
+  listed.
