@@ -1,8 +1,9 @@
 far: design review table
 =========================
 
-Each finding of the plan's review (R1-R15), each case of the plan's second review (C1-C4) and each
-finding of the review of revision 2 (R16-R20), with the test or run that shows it and its result.
+Each finding of the plan's review (R1-R15), each case of the plan's second review (C1-C4), each
+finding of the review of revision 2 (R16-R20), of the negative mode (R21-R31) and of revision 3
+(R32-R36), with the test or run that shows it and its result.
 Figures of R1-R15 and C1-C4 are from the schematic of the first cut, at the run named; figures of
 R16-R20 say whether they come from the schematic or from far_core's extraction. The sign-off run is ``signoff run signoff/far.toml`` (its report
 in ``build/signoff/far/report.json``); ``signoff sim ... BENCH --corner C`` runs one bench.
@@ -339,3 +340,61 @@ and benches/neg_ac.sp (a static rig of far_top's analog blocks, extracted core) 
        supply current in the negative mode (neg_idd_ua)
      - all four own rows met at the four corners; supply with NEG high 28.3-31.4 uA, the same as the
        positive mode's at each corner (29.29 against 29.28 uA at tt)
+
+Findings of the review of revision 3
+------------------------------------
+
+The plan's third round (R32-R36) reviewed the trim's error under mismatch as the model ranked it.
+Each finding is listed with the test or run that answers it. Transistor figures come from the
+sign-off run of this revision (extracted core), model figures from ``make model-yield`` and ``make
+lever-table`` (runs/model_yield_*.txt, runs/lever_table.txt), each on this revision's cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - id
+     - finding (in short)
+     - test or run
+     - result
+   * - R32
+     - halving the X/Y gain difference or the bend by area does not fit in the phase margin
+     - the lever table: model_bend budgets the bend and G_X/G_Y − 1 by device at ss_1v62_70C and
+       ff_1v98_0C; each lever's cost is core_ac's margin on the extracted core at ss_1v62_70C with the
+       added gate capacitance at its node, and the model's yield with the lever's effect
+     - @R32@
+   * - R33
+     - a code predicted from separate block benches under one seed is not one chip
+     - mc_trim runs each sample in one ngspice session on one netlist in far_top's order; its codes
+       come from DC sweeps of IO_A and IO_B (bench sources beside the DAC) and the DAC's, null's and
+       comparator's parameters from the same deck; a repeat at the predicted codes must agree within
+       0.1 nA, or the sample fails
+     - repeat 0.010-0.047 nA in the sign-off's 30 samples; on seeds 1-3 at ss_1v62_70C the predicted
+       null, c+, c− and code equal those of the previous bench's 64-point tables (38/49/63/56,
+       21/44/63/54, 27/44/41/43, before the null rescale), every figure at X equal to 6 digits
+   * - R34
+     - far_dac's 63-unit reference is drawn as one device
+     - tools/gen_far_dac.py writes mult = m on every multi-unit device; model_err's DAC weights over
+       60 samples at ss_1v62_70C
+     - bit 5's weight went from 4.6% to 1.5% sigma and the fixed part from 27.8 to 9.3 nA sigma; the
+       model's yield at X moved from 0.909 to 0.913 (the common part of IO is trimmed out). F2's patch
+       was taken again from the generated cell
+   * - R35
+     - the comparator's threshold does not move the yield; six samples at ff_1v98_0C unexplained
+     - ``make cmp-mismatch`` (runs/cmp_mismatch.txt): 60 samples at ss_1v62_70C and ff_1v98_0C, the
+       thresholds bisected over ±512 nA after fixed ±600 nA strobes; group-by-group mismatch on 12
+       samples at ff_1v98_0C
+     - the six were real thresholds beyond the ±128 nA window (to about ±175 nA), set by the latch's
+       2/0.3 cross pair through a preamp gain of 1.7 at ff; with the cross pair at 4/1 and the latch
+       inputs at 8/2, th+ is 27.2 and 39.1 nA sigma at the two corners and every sample is measured;
+       R carries (th+ − th−)/2, 3.3 and 5.0 nA sigma; halving the thresholds moves the model's yield
+       by @R35@
+   * - R36
+     - a null that follows IO through its bias cannot settle at one cycle a bit
+     - far_sar rescales the null code with the trial code from a 64-entry table,
+       N' = 31.5 + (N − 31.5) f(code) with f held as round(128 sqrt((38 + code)/70)); sar_bench checks
+       the null DAC's code at every strobe against its own real-valued table; mc_trim and the model
+       emulate it (meas/search.py); the null's switches settle in 0.10-0.18 us (row null_settle)
+     - sar_bench 0 failures in 3936 trims (one table entry changed gives 382); the flow's die grew to
+       100 x 100 um for the table and its multiplier (473 cells, setup 98.5 ns, hold 0.16 ns); the
+       lever table gives @R36@

@@ -15,7 +15,7 @@ The core (squarer, square-root halves, current pass) is drawn in Magic from the 
 generators. Every figure on this page names the run that made it and whether the core in that run
 was the schematic, the extracted layout, or the model. Unless a row names another run, figures come
 from the sign-off run `signoff run signoff/far.toml` (and `signoff/far_core.toml` for the core alone)
-of 2026-12-25 on this revision, in a fresh clone by `.ci/run`. The sign-off tool labels far.toml's
+of 2026-12-26 on this revision, in a fresh clone by `.ci/run`. The sign-off tool labels far.toml's
 rows "on the schematic" because that configuration is of kind models; the decks of those runs include far_core's extraction,
 and this page names the extracted core wherever the deck used it. Corners are tt_1v80_27C,
 ss_1v62_0C, ss_1v62_70C and ff_1v98_0C.
@@ -35,7 +35,7 @@ The pins of far_top are listed in the following table.
 | NEG | in | CMOS | high: R = −200 kOhm once DONE is high; the trim always runs in the positive mode |
 | DONE, SAT | out | CMOS | DONE: trim finished; SAT: the null, a search or the trimmed code ended at 0 or 63 |
 | CODE[5:0] | out | CMOS | the trimmed code of the resistor's DAC |
-| NULL[5:0] | out | CMOS | the offset null's code (for test and the model) |
+| NULL[5:0] | out | CMOS | the offset null DAC's code: the null's searched code rescaled for CODE (for test and the model) |
 | VDD, VSS | supply | 1.62-1.98 V | one supply |
 
 The ports of each block and the trim steering are in `doc/ports.md`.
@@ -68,7 +68,7 @@ edge 0.5 us later, and the decision is read at the next rising edge.
 | sync | 2 | EN released | |
 | wait | 8 | NULLING = 1, CODE = NULL = 100000 | |
 | null search | 6 | v = 0 at the gates, YO against the pedestal | CMP = 1 keeps the null bit (a higher NULL sinks more at YO) |
-| swap | 2 | NULLING = 0, NULL held | |
+| swap | 2 | NULLING = 0, the null's code held | |
 | search + | 6 | PH = 0: X's gate at VTRIM_HI, Y's at VTRIM_LO | CMP = 1 clears the code bit (R low, too much IO) |
 | swap | 2 | PH = 1, CODE = 100000 | |
 | search − | 6 | PH = 1, levels swapped | CMP = 1 keeps the code bit |
@@ -76,9 +76,17 @@ edge 0.5 us later, and the decision is read at the next rising edge.
 
 Both searches compare the current of YO against IREF, with matched pedestals on both comparator
 inputs. What the null leaves and the comparator's offset move the two searches apart and cancel in
-the mean, as long as both stay inside the DAC's range. DONE rises at the 32nd rising edge after EN
-(31.0 us). SAT is 1 when the null, either search or the mean ends at 0 or 63. NULL and CODE hold until
-EN falls. The resistance holds at the temperature where the trim ran.
+the mean, as long as both stay inside the DAC's range. The core's offset grows with IO, while the
+null's current does not, so from the first search on the null DAC takes the null's code N rescaled
+for the resistor's code: N' = 31.5 + (N − 31.5)·f(CODE), f = sqrt(IO(CODE)/IO(32)) =
+sqrt((38 + CODE)/70), held in the logic as round(128·f) and rounded to the nearest code (N' = N at
+code 32, where the null searched). The null's switches settle in 0.10-0.18 us (row null_settle), well
+before each strobe. DONE rises at the 32nd rising edge after EN (31.0 us). SAT is 1 when the null,
+either search or the mean ends at 0 or 63. NULL (the null DAC's code) and CODE hold until EN falls.
+The resistance holds at the temperature where the trim ran. With the code held, R moves by
+−5.8% at 0 C and +8.5% at 70 C from a trim at 27 C (tt_1v80_27C, about +2000 ppm/K; `make
+temp-drift`, runs/temp_drift.txt, core rig with the extracted core), because K falls with mobility
+and IO does not follow it.
 
 ### 3.3 Negative-resistance mode
 
@@ -110,34 +118,38 @@ extracted layout or the model.
 
 | parameter | condition | min | typ | max | unit | limit | bench, source |
 |---|---|---|---|---|---|---|---|
-| R after trim | ±200 mV, best fit at the pins | 199.1 | 200.1 | 200.6 | kOhm | 194-206 | trim, extracted core |
-| R after trim, IBIAS 0.86 and 1.14 uA | ss_1v62_70C, ff_1v98_0C | 199.3 | | 200.8 | kOhm | 194-206 | trim, extracted core |
+| R after trim | ±200 mV, best fit at the pins | 198.1 | 199.2 | 199.3 | kOhm | 194-206 | trim, extracted core |
+| R after trim, IBIAS 0.86 and 1.14 uA | ss_1v62_70C, ff_1v98_0C | 198.3 | | 199.4 | kOhm | 194-206 | trim, extracted core |
 | time from EN to DONE | CLK 1 MHz | 31.0 | 31.0 | 31.0 | us | ≤ 40 | trim, extracted core, logic co-simulated |
-| supply current after trim | v = 0 | 28.3 | 29.3 | 31.4 | uA | ≤ 30 at tt | trim, extracted core |
-| start-up of the bias | 10 us supply ramp, to 1% | 3.0 | 3.8 | 4.9 | us | ≤ 10 | startup, extracted core |
-| linearity | ±200 mV, code for 200 kOhm | 0.30 | 0.44 | 0.45 | % FS | ≤ 1 | core_dc, extracted core |
-| linearity of the core alone | ±200 mV, IO for 200 kOhm | 0.31 | 0.44 | 0.45 | % FS | ≤ 1 | core_alone (far_core.toml), extracted core |
-| linearity over ±300 mV (stretch) | code for 200 kOhm | 0.32 | 0.32 | 0.96 | % FS | ≤ 1 | core_dc, extracted core |
-| departure of \|Y\| up to 200 kHz | v = 0, ±150 mV | 0.021 | 0.023 | 0.027 | dB | ≤ 1 | core_ac, extracted core |
-| 1 dB frequency of \|Y\| | worst bias | 1.18 | 1.29 | 1.34 | MHz | | core_ac, extracted core |
-| phase margin on 1 pF | worst bias | 61.7 | 66.0 | 67.9 | deg | ≥ 60 | core_ac, extracted core |
-| phase margin of the local loops | followers, averagers | 63.2 | 65.2 | 65.7 | deg | ≥ 60 (own) | loops, schematic copy of the core |
-| least saturation margin in the core | v = 0, ±200 mV | 55.2 | 69.9 | 92.7 | mV | ≥ 50 (own) | core_dc, extracted core |
-| output current noise at 1 kHz | code static, .noise estimate | 10.6 | 12.2 | 16.0 | pA/rtHz | ≤ 1.5 at tt (stretch) | noise (tt), noise_model (corners), extracted core |
-| output current noise at 100 kHz | code static, .noise estimate | 3.21 | 3.58 | 4.56 | pA/rtHz | | noise_model, extracted core |
-| model's R against the transistors' | same code | 0.28 | 0.36 | 0.43 | % | ≤ 1 | model, model against extracted core |
-| model's noise against .noise | 1 kHz and 100 kHz, worse | 3.1 | 3.5 | 4.1 | % | ≤ 10 (own) | noise_model, model against extracted core |
-| model's offset against the transistors' | v = 0, codes 8, 32, 56 | 0.001 | 0.002 | 0.003 | nA | ≤ 5 (own) | model_err, model against extracted core |
-| model's smallest DAC step | 63 codes | 15.86 | 15.86 | 15.87 | nA | ≥ 8 (own) | model_dac, model of the schematic DAC |
-| DAC output at codes 0 and 63 | IBIAS 1.0 uA | 0.598, 1.589 | 0.601, 1.599 | 0.604, 1.604 | uA | 0.58-0.62, 1.55-1.65 (own) | dac, schematic |
-| DAC settling to a quarter step | worst code change | 0.057 | 0.062 | 0.072 | us | ≤ 0.4 (own) | dac, schematic |
+| supply current after trim | v = 0 | 28.5 | 29.2 | 30.4 | uA | ≤ 30 at tt | trim, extracted core |
+| start-up of the bias | 10 us supply ramp, to 1% | 3.0 | 3.8 | 8.9 | us | ≤ 10 | startup, extracted core |
+| linearity | ±200 mV, code for 200 kOhm | 0.11 | 0.21 | 0.30 | % FS | ≤ 1 | core_dc, extracted core |
+| linearity of the core alone | ±200 mV, IO for 200 kOhm | @CA_MIN@ | @CA_TYP@ | @CA_MAX@ | % FS | ≤ 1 | core_alone (far_core.toml), extracted core |
+| linearity over ±300 mV (stretch) | code for 200 kOhm | 0.91 | 1.96 | 3.28 | % FS | ≤ 1 | core_dc, extracted core |
+| departure of \|Y\| up to 200 kHz | v = 0, ±150 mV | 0.007 | 0.007 | 0.010 | dB | ≤ 1 | core_ac, extracted core |
+| 1 dB frequency of \|Y\| | worst bias | 2.16 | 2.56 | 2.56 | MHz | | core_ac, extracted core |
+| phase margin on 1 pF | worst bias | 64.2 | 65.0 | 65.2 | deg | ≥ 60 | core_ac, extracted core |
+| phase margin of the local loops | followers, averagers | 62.9 | 64.3 | 64.6 | deg | ≥ 60 (own) | loops, schematic copy of the core |
+| least saturation margin in the core | v = 0, ±200 mV | 52.9 | 66.1 | 87.0 | mV | ≥ 50 (own) | core_dc, extracted core |
+| output current noise at 1 kHz | code static, .noise estimate | 9.25 | 9.34 | 9.78 | pA/rtHz | ≤ 1.5 at tt (stretch) | noise (tt), noise_model (corners), extracted core |
+| output current noise at 100 kHz | code static, .noise estimate | 2.85 | 3.02 | 3.14 | pA/rtHz | | noise_model, extracted core |
+| model's R against the transistors' | same code | 0.19 | 0.29 | 0.41 | % | ≤ 1 | model, model against extracted core |
+| model's noise against .noise | 1 kHz and 100 kHz, worse | 1.6 | 2.1 | 2.1 | % | ≤ 10 (own) | noise_model, model against extracted core |
+| model's offset against the transistors' | v = 0, codes 8, 32, 56 | 0.003 | 0.006 | 0.014 | nA | ≤ 5 (own) | model_err, model against extracted core |
+| model's smallest DAC step | 63 codes | 7.92 | 7.93 | 7.93 | nA | ≥ 4 (own) | model_dac, model of the schematic DAC |
+| DAC output at codes 0 and 63 | IBIAS 1.0 uA | 0.299, 0.794 | 0.301, 0.799 | 0.302, 0.802 | uA | 0.29-0.31, 0.775-0.825 (own) | dac, schematic |
+| DAC settling to a quarter step | worst code change | 0.083 | 0.094 | 0.103 | us | ≤ 0.4 (own) | dac, schematic |
 | null step u | IBIAS 1.0 uA | 12.44 | 12.48 | 12.49 | nA | 11.25-13.75 (own) | null, schematic |
 | null range | codes 0 and 63 | ±391.9 | ±393.0 | ±393.4 | nA | ±354-433 (own) | null, schematic |
 | null supply current | code 32, with its bias | 0.965 | 0.968 | 0.969 | uA | ≤ 1 (own) | null, schematic |
-| comparator offset | nominal devices | −0.5 | −0.5 | 0.5 | nA | ±10 (own) | cmp, schematic |
-| trim within ±4% with linearity < 2% | 30 mismatch samples, ss_1v62_70C | | 0.900 | | share | ≥ 0.966 | mc_trim, extracted core (listed in pending) |
+| comparator offset | nominal devices | 0.5 | 0.5 | 0.5 | nA | ±10 (own) | cmp, schematic |
+| trim within ±4% with linearity < 2% | 30 mismatch samples, ss_1v62_70C | | 1.000 | | share | ≥ 0.966 | mc_trim, extracted core |
 
-The stretch rows (noise, linearity over ±300 mV) are printed and gate nothing.
+The stretch rows (noise, linearity over ±300 mV) are printed and gate nothing; both are missed and
+listed in `signoff/pending`. Linearity over ±300 mV was 0.32-0.96% before the averager's pairs were
+centred: the squarer now runs at Vb ≈ 0.21 V at tt, so one of its sides nears weak inversion at
+±300 mV. The DAC's nominal IO is 0.5 uA (IBIAS/2), so its own rows are set at the same shares of
+that nominal as before. With IBIAS at 0.86 uA the slow hot corner trims at code 61 of 63.
 
 ## 5 Trim under mismatch
 
@@ -149,55 +161,83 @@ come from strobed transients. At the null's code, the DAC is read at code 0, at 
 with its half step, and the core's comparator-input currents in both searches are swept by a test
 current added to IO_A and IO_B together, once with 5 nA moved from IO_B to IO_A and once the
 reverse, and each code's currents are taken from the two sweeps linearly in IO_A − IO_B.
-meas/search.py emulates rtl/far_sar.sv on the predicted currents, the rig is then run at the
-predicted codes and must agree with the prediction within 0.1 nA, and a sweep at the trimmed code
-gives R, linearity and offset at X (the row's figure) and at Y. The following table summarises the samples of the last sign-off run,
-which predicted the codes from tables of 64 operating points a search.
+meas/search.py emulates rtl/far_sar.sv on the predicted currents, the null DAC rescaled for each
+trial code as the logic does. The rig is then run at the predicted codes and must agree with the
+prediction within 0.1 nA, and a sweep at the trimmed code gives R, linearity and offset at X (the
+row's figure) and at Y. On seeds 1-3 at ss_1v62_70C the predicted codes equal those of the previous
+bench's tables of 64 operating points a search (run before the null rescale).
+
+### 5.1 The mismatch row at ss_1v62_70C
+
+The following table summarises the sign-off's 30 samples (extracted core).
 
 | figure | mean | sigma | min | max |
 |---|---|---|---|---|
-| untrimmed R at code 32 (kOhm) | 222 | 8.6 | 204.5 | 234.5 |
-| untrimmed offset at v = 0, code 32 (nA) | −37 | 145 | −392 | 204 |
-| offset after the null, code 32 (nA) | 27 | 101 | −230 | 209 |
-| offset after trim at v = 0 (nA) | 22 | 99 | −232 | 186 |
-| R after trim (kOhm) | 200.0 | 4.2 | 191.2 | 209.4 |
-| linearity after trim (% FS) | 1.08 | 0.45 | 0.23 | 2.44 |
-| least saturation margin at ±200 mV (mV) | 86 | 6.7 | 66 | 96 |
+| untrimmed R at code 32 (kOhm) | 218.6 | 5.2 | 207.3 | 229.5 |
+| untrimmed offset at X, v = 0, code 32 (nA) | −8.7 | 107 | −173 | 176 |
+| offset at X after the null, code 32, null held (nA) | 8.8 | 93 | −235 | 165 |
+| null code, c+, c−, code | 30.4, 44.5, 46.5, 45.7 | 10.9, 4.6, 5.2, 4.4 | 7, 35, 37, 37 | 56, 52, 57, 53 |
+| R after trim at X (kOhm) | 199.5 | 4.07 | 192.3 | 206.0 |
+| R after trim at Y (kOhm) | 199.2 | 1.01 | 197.6 | 201.9 |
+| linearity after trim at X, at Y (% FS) | 0.39, 0.44 | 0.25, 0.23 | 0.05, 0.07 | 0.97, 0.93 |
+| offset after trim at X, at Y (nA) | 9.6, 4.6 | 100, 24 | −247, −44 | 176, 52 |
+| comparator thresholds th+, th− (nA) | −0.6, 0.1 | 21.0, 15.5 | −47.5, −29.5 | 40.5, 31.5 |
+| least saturation margin at ±200 mV (mV) | 78.8 | 6.2 | 64.4 | 88.0 |
+| repeat against the prediction (nA) | 0.025 | 0.010 | 0.010 | 0.047 |
 
-27 of 30 samples trim within ±4% with a linearity under 2%, against the specification's 0.966
-(29 of 30), and the row is listed in `signoff/pending`. Sample 9 misses on linearity (2.44%), sample 18
-on R (+4.72%, search + ended at code 63) and sample 24 on R (−4.39%). The offset after trim is 99 nA
-sigma at X, about 20 mV at the terminals (5 uS), against the aim of 2 mV: the null reads YO, which
-both searches read, and does not see the X side's own copies and mirrors. In 13 samples one search
-ends at code 63 and SAT is raised, although R lies within ±4% in 12 of them: the slow hot corner trims
-near the top of the DAC's range. The histogram shows R after trim for the 30 samples, with the
-model's 1000 draws (below) scaled to 30.
+All 30 samples trim within ±4% with a linearity under 2% (1.000 against the specification's 0.966).
+R at X lies within −3.8 and +3.0%, at Y within −1.2 and +0.9%. No search ends at a rail and SAT is
+never raised. The trim reads Y, so Y carries only the quantisation and what the searches' mean
+leaves, while X carries the difference of the two terminals' gains (1.85% sigma by model_bend at this
+corner). The offset after trim is 24 nA sigma at Y, which the null reads, and 100 nA at X, about
+20 mV at the terminals (5 uS), against the aim of 2 mV (listed). In the previous revision, with the
+averager's pairs off their centre and the null held through the searches, 27 of 30 passed and 13 had
+a search at code 63.
 
-![R after trim, 30 mismatch samples at ss_1v62_70C](img/mismatch_r.png)
+### 5.2 The fast corner
 
-The trim's yield was also taken over 1000 draws of the model's parameters at ss_1v62_70C, a record
-too long for CI (tools/model_yield.py, written to runs/model_yield.txt on 2026-12-26 from the block
-samples of `make cmp-mismatch` at that corner). Each block's parameters (the squarer's slope and offset, the DAC's weights, the
-square-root and current-pass gain, offset and bend at codes 8, 32 and 56 for each output, the null
-DAC's steps, the comparator's thresholds) are drawn from a normal distribution with the mean and
-covariance of 60 fixed-seed mismatch samples of their block benches (model_err, seeds 1-60); the
-blocks are drawn independently, and numpy's generator has the seed 20240601. Each draw is trimmed as
-far_sar trims: the null at code 32, both searches and their mean. The following table compares the
-model's draws with the transistors' samples.
+mc_trim's 30 samples were also run at ff_1v98_0C, a record too long for CI (`make mc-trim-ff`,
+tools/mc_trim_record.py, runs/mc_trim_ff_1v98_0C.txt, extracted core): @FF_TEXT@
 
-| figure | model, 1000 draws | transistors, 30 samples |
-|---|---|---|
-| share within ±4% with linearity < 2% | 0.912 (0.893-0.928 at 95%) | 0.900 |
-| misses on R, on linearity | 70, 20 | 2, 1 |
-| R after trim, mean and sigma (kOhm) | 201.0, 4.3 | 200.0, 4.2 |
-| linearity after trim, mean (% FS) | 0.94 | 1.08 |
-| untrimmed offset at X, code 32, sigma (nA) | 164 | 145 |
-| offset after trim at X, sigma (nA) | 118 | 99 |
-| a search at code 63 | 31% | 13 of 30 |
+The histograms show R after trim at X and at Y at both corners, with the model's 1000 draws (section
+5.3) scaled to the samples.
 
-Both miss the specification's 0.966 at this corner, and the two agree within the samples' spread
-(the record gives 0.50 for the chance of 27 or fewer of 30 at the model's yield). The model applied
-to its own 60 block samples passes 56 of them.
+![R after trim at X and Y, mismatch samples at ss_1v62_70C and ff_1v98_0C](img/mismatch_r.png)
+
+### 5.3 The model's yield and the lever table
+
+The trim's yield was also taken over 1000 draws of the model's parameters at ss_1v62_70C and
+ff_1v98_0C, records too long for CI (`make model-yield`, tools/model_yield.py,
+runs/model_yield_ss_1v62_70C.txt and runs/model_yield_ff_1v98_0C.txt). Each block's parameters (the
+squarer's slope and offset, the DAC's weights, the square-root and current-pass gain, offset and bend
+at codes 8, 32 and 56 for each output, the null DAC's steps, the comparator's thresholds) are drawn
+from a normal distribution with the mean and covariance of 60 fixed-seed mismatch samples of their
+block benches (model_err, seeds 1-60); the blocks are drawn independently, and numpy's generator has
+the seed 20240601. Each draw is trimmed as far_sar trims (meas/search.py: the null at code 32, the
+null rescaled for each trial code, both searches and their mean), and R is read at X and at Y. A
+block sample that its bench cannot take counts as a miss. The following table compares the model's
+draws with the transistors' samples.
+
+| figure | ss_1v62_70C, model | ss_1v62_70C, mc_trim | ff_1v98_0C, model | ff_1v98_0C, mc_trim |
+|---|---|---|---|---|
+@YIELD_ROWS@
+
+@YIELD_TEXT@
+
+The lever table (`make lever-table`, tools/lever_table.py, runs/lever_table.txt) ranks what remains.
+model_bend budgets the bend and the terminals' gain difference G_X/G_Y − 1 by device at both
+corners. Each candidate change is costed in phase margin on the extracted core at ss_1v62_70C (core_ac
+with the added devices' gate capacitance at their nodes, drains and wiring not included) and in
+supply at tt (none for area at the same W/L and current), and the model's yield is taken with the
+change's effect on the two spreads. The following table summarises it.
+
+| lever | phase (deg) | supply (uA) | yield at X (Y), ss_1v62_70C | yield at X (Y), ff_1v98_0C |
+|---|---|---|---|---|
+@LEVER_ROWS@
+
+@LEVER_TEXT@
+
+### 5.4 The comparator under mismatch
 
 The comparator's thresholds under mismatch were taken over model_err's 60 fixed-seed samples at
 ss_1v62_70C and ff_1v98_0C (`make cmp-mismatch`, tools/cmp_mismatch.py, written to
@@ -233,18 +273,18 @@ from one unit at its operating point, times its weight on the output from the re
 
 | corner | code | .noise, 1 kHz | model, 1 kHz | .noise, 100 kHz | model, 100 kHz |
 |---|---|---|---|---|---|
-| tt_1v80_27C | 24 | 12.22 | 12.64 | 3.58 | 3.70 |
-| ss_1v62_0C | 27 | 12.60 | 13.10 | 3.50 | 3.63 |
-| ss_1v62_70C | 48 | 15.96 | 16.62 | 4.56 | 4.74 |
-| ff_1v98_0C | 10 | 10.64 | 10.97 | 3.21 | 3.30 |
+| tt_1v80_27C | 26 | 9.34 | 9.15 | 3.02 | 3.06 |
+| ss_1v62_0C | 30 | 9.29 | 9.11 | 2.85 | 2.89 |
+| ss_1v62_70C | 45 | 9.78 | 9.58 | 3.14 | 3.17 |
+| ff_1v98_0C | 13 | 9.25 | 9.10 | 3.01 | 3.06 |
 
-All figures are in pA/rtHz (noise_model; noise.sp gives the same 12.22 pA/rtHz at tt). A plain
+All figures are in pA/rtHz (noise_model; noise.sp gives the same 9.34 pA/rtHz at tt). The centred
+core runs at half the IO and the current pass at lower currents than the previous revision, whose
+.noise gave 10.6-16.0 pA/rtHz at 1 kHz. A plain
 200 kOhm makes 0.29 pA/rtHz at 27 C. Flicker noise dominates at 1 kHz. The largest shares there are
-the T_O diodes of the two halves (nfet_01v8_lvt 1/5, about 9% each), whose noise reaches X with a
-weight of about 2 (half of T's gm over T_O's), then the Q mirror (MPQ, MPX), the level-shifting
-mirrors' outputs and T itself. At ss_1v62_70C the averagers' tails take 8.5% each, because the
-averager's two pairs run unbalanced and a tail's noise no longer cancels. The stretch aim of 1.5
-pA/rtHz at 1 kHz is missed by a factor of 8.
+the translinear diodes and their copies, the current pass's PMOS mirrors and the level-shifting
+mirrors, as the noise model's groups give them (shares by group in the bench's log). The stretch aim
+of 1.5 pA/rtHz at 1 kHz is missed by a factor of 6.
 
 ## 7 The model
 
@@ -257,10 +297,10 @@ is one.
 R(code) = 1/(a_sc·g_s·(sqrt(IO_A) + sqrt(IO_B))). The squarer's slope g_s comes from the squarer's
 block bench, IO(code) from the DAC's (a fixed part, six bit weights and the half step for each
 output), and a_sc, the square-root cells' and current pass's gain, from far_core with its squarer cut
-out and fed the squarer's currents. At the code for 200 kOhm the model lies 0.28-0.43% from the core
+out and fed the squarer's currents. At the code for 200 kOhm the model lies 0.19-0.41% from the core
 rig (model bench, row model_agreement, limit 1%). A DAC weight that slips moves the model's smallest
-DAC step: fault F2 takes it from 15.86 nA to about 0.02 nA, and row model_step_min (at least 8 nA)
-fails at every corner.
+DAC step: fault F2 takes it from 7.92 nA to about zero, and row model_step_min (at least 4 nA, half
+the nominal step) fails at every corner.
 
 ### 7.2 Errors
 
@@ -272,15 +312,15 @@ model's own trim, with nominal devices.
 
 | figure | tt_1v80_27C | ss_1v62_0C | ss_1v62_70C | ff_1v98_0C |
 |---|---|---|---|---|
-| offset at X at codes 8 / 32 / 56, core rig (nA) | 0.72 / 1.03 / 1.43 | 1.79 / 2.45 / 3.31 | 1.13 / 1.61 / 2.26 | 0.17 / 0.30 / 0.46 |
-| the same from the model (nA) | 0.72 / 1.03 / 1.43 | 1.79 / 2.45 / 3.32 | 1.13 / 1.61 / 2.26 | 0.17 / 0.30 / 0.46 |
-| null step u, model's block (nA) | 11.91 | 11.71 | 11.88 | 11.98 |
+| offset at X at codes 8 / 32 / 56, core rig (nA) | 0.80 / 1.02 / 1.28 | 1.98 / 2.48 / 3.04 | 1.27 / 1.63 / 2.04 | 0.20 / 0.29 / 0.39 |
+| the same from the model (nA) | 0.80 / 1.02 / 1.28 | 1.99 / 2.49 / 3.06 | 1.27 / 1.63 / 2.05 | 0.20 / 0.29 / 0.40 |
+| null step u, model's block (nA) | 11.91 | 11.71 | 11.88 | 11.97 |
 | null code found at code 32 | 31 | 31 | 31 | 31 |
-| residual after the null at codes 8 / 32 / 56 (nA) | 6.6 / 6.9 / 7.3 | 7.6 / 8.3 / 9.1 | 7.0 / 7.5 / 8.2 | 6.1 / 6.2 / 6.4 |
-| model's trim: code, R (kOhm), linearity (% FS) | 25, 199.85, 0.45 | 27, 200.05, 0.33 | 49, 200.23, 0.42 | 11, 198.85, 0.43 |
+| residual after the null at codes 8 / 32 / 56, null held (nA) | 6.7 / 6.9 / 7.2 | 7.8 / 8.3 / 8.9 | 7.2 / 7.5 / 7.9 | 6.1 / 6.2 / 6.3 |
+| model's trim: code, R (kOhm), linearity (% FS) | 26, 199.17, 0.14 | 31, 198.58, 0.19 | 46, 199.19, 0.09 | 13, 199.20, 0.19 |
 
-The residual is about half a null step, the null's resolution, and grows with the code by 0.01-0.03
-nA a code. The model's trim lands on the code that trim.sp finds at each corner. The null's step in
+The residual is about half a null step, the null's resolution, and grows with the code by 0.01-0.02
+nA a code. The model's trim lands within one code of the code that trim.sp finds at each corner. The null's step in
 this block bench (11.7-12.0 nA) is taken with its bias from far_bias, as in far_top; null.sp, which
 feeds 100 nA from a bench mirror, gives 12.44-12.49 nA.
 
@@ -294,21 +334,28 @@ it).
 
 | source | tt_1v80_27C | ss_1v62_0C | ss_1v62_70C | ff_1v98_0C |
 |---|---|---|---|---|
-| averager tails | 0.58 | 0.81 | 0.83 | 0.42 |
-| level-shifting PMOS mirror (PI, PO) | 0.64 | 0.80 | 0.47 | 0.79 |
-| averager PMOS mirror | 0.32 | 0.43 | 0.46 | 0.25 |
-| averager pairs | 0.29 | 0.32 | 0.20 | 0.37 |
-| current-pass copies | 0.22 | 0.23 | 0.16 | 0.27 |
-| current-pass PMOS mirrors | 0.19 | 0.21 | 0.15 | 0.24 |
-| T_O diodes | 0.18 | 0.19 | 0.11 | 0.24 |
-| T | 0.14 | 0.15 | 0.10 | 0.18 |
-| squarer pair | 0.04 | 0.03 | 0.04 | 0.04 |
-| all (root sum of squares) | 1.03 | 1.32 | 1.11 | 1.11 |
+| level-shifting PMOS mirror (PI, PO) | 0.39 | 0.52 | 0.31 | 0.44 |
+| averager pairs | 0.37 | 0.41 | 0.27 | 0.47 |
+| averager PMOS mirror | 0.36 | 0.40 | 0.27 | 0.46 |
+| current-pass copies | 0.30 | 0.33 | 0.23 | 0.38 |
+| averager tails | 0.25 | 0.20 | 0.01 | 0.53 |
+| T_O diodes | 0.24 | 0.25 | 0.17 | 0.31 |
+| current-pass PMOS mirrors | 0.19 | 0.21 | 0.15 | 0.23 |
+| T | 0.17 | 0.19 | 0.13 | 0.22 |
+| squarer pair | 0.07 | 0.08 | 0.05 | 0.10 |
+| all (root sum of squares) | 0.84 | 0.95 | 0.60 | 1.12 |
+| the same before the pairs were centred (previous revision) | 1.03 | 1.32 | 1.11 | 1.11 |
 
-At the mismatch row's corner the averagers' tails lead, then the level shift and the averager's
-mirror. The one-sigma linearity the sum predicts there, 0.74% of full scale, compares with 1.08% mean
-and 0.45% sigma in the transistor samples (section 5), where the nominal bend adds to it. The
-schematic's nominal bend equals the extracted core's to 1e-7% (row model_bend_base).
+The squarer now has about twice the previous revision's K and the DAC half its IO (K·IO unchanged),
+so that at rest the squarer's current equals IO near the slow hot corner's code and the averager's
+pairs sit at their centre: a tail's or mirror's current error then moves M by an amount nearly
+independent of v. At ss_1v62_70C the tails' share fell from 0.83 to 0.01% and the sum from 1.11 to
+0.60% (the aim was 0.55%, listed). Away from that code the pairs leave their centre, and at
+ff_1v98_0C (code 13) the sum stays at 1.12%. The one-sigma linearity the sum predicts at the mismatch
+row's corner, 0.40% of full scale, compares with 0.39% mean and 0.25% sigma in the transistor samples
+(section 5), where the nominal bend adds to it. The schematic's nominal bend equals the extracted
+core's to 2e-8% (row model_bend_base). The same bench budgets the difference of the terminals' gains
+(section 5.3).
 
 ## 8 Negative-resistance mode
 
@@ -321,21 +368,22 @@ core). The following table gives the figures at each corner.
 
 | figure | tt_1v80_27C | ss_1v62_0C | ss_1v62_70C | ff_1v98_0C | limit |
 |---|---|---|---|---|---|
-| code, trimmed with NEG high | 25 | 27 | 49 | 11 | |
-| R with NEG high (kOhm) | −200.82 | −201.09 | −201.35 | −199.77 | |
-| −R / 200 kOhm − 1 (%) | 0.41 | 0.55 | 0.67 | −0.11 | ±3 (own) |
-| linearity over ±200 mV (% FS) | 0.47 | 0.59 | 0.56 | 0.43 | ≤ 1 (own) |
-| offset current of the −R fit (nA) | 1.95 | 3.63 | 4.01 | 0.64 | |
-| R after NEG falls (kOhm) | 199.93 | 200.18 | 200.36 | 198.94 | |
-| its error (%) | −0.03 | 0.09 | 0.18 | −0.53 | ±3 (own) |
-| supply current with NEG high (uA) | 29.29 | 28.35 | 31.36 | 28.26 | |
+| code, trimmed with NEG high | 26 | 31 | 47 | 13 | |
+| R with NEG high (kOhm) | −200.25 | −199.73 | −199.16 | −200.34 | |
+| −R / 200 kOhm − 1 (%) | 0.13 | −0.14 | −0.42 | 0.17 | ±3 (own) |
+| linearity over ±200 mV (% FS) | 0.89 | 0.93 | 0.85 | 0.93 | ≤ 1 (own) |
+| offset current of the −R fit (nA) | 1.62 | 3.44 | 3.08 | 0.50 | |
+| R after NEG falls (kOhm) | 199.27 | 198.75 | 198.15 | 199.36 | |
+| its error (%) | −0.36 | −0.63 | −0.93 | −0.32 | ±3 (own) |
+| supply current with NEG high (uA) | 29.21 | 28.55 | 30.38 | 28.61 | |
 | gap between the pairs, NEG falling / rising (ns) | 1.62 / 0.68 | 3.15 / 1.38 | 2.60 / 1.15 | 1.14 / 0.49 | |
-| net resistance beside 133 kOhm of poly (kOhm) | 386 | 515 | 585 | 271 | |
-| phase margin of the net load on 1 pF (deg) | 149.2 | 151.4 | 149.9 | 142.0 | ≥ 60 (own) |
-| step through 1 MOhm: settling to 2% (us) | 2.62 | 3.24 | 3.76 | 1.90 | |
-| overshoot of that step (%) | 0.0001 | 0.003 | 0.010 | 0.008 | |
+| net resistance beside 133 kOhm of poly (kOhm) | 404 | 527 | 602 | 279 | |
+| phase margin of the net load on 1 pF (deg) | 147.0 | 147.2 | 153.7 | 143.1 | ≥ 60 (own) |
+| step through 1 MOhm: settling to 2% (us) | 2.64 | 3.17 | 3.60 | 1.93 | |
+| overshoot of that step (%) | 0.0001 | 0.002 | 0.007 | 0.007 | |
 
-The net resistance's spread follows the poly's corners. The phase margin is defined as for the
+The net resistance's spread follows the poly's corners. The negative mode's linearity (0.85-0.93%)
+is closer to its 1% row than before the averager's pairs were centred (0.43-0.59%). The phase margin is defined as for the
 positive mode (90 deg plus the phase of the net admittance where its magnitude equals 2π·f·1 pF);
 the net load's conductance is smallest at low frequency and rises with frequency at every corner and
 bias. Every positive row runs with the reversing switch present and NEG low; its off gates add
@@ -344,7 +392,8 @@ about 75 fF at each of X, Y, XO and YO.
 ## 9 Search logic
 
 The search logic (rtl/far_sar.sv) passes its self-checking Verilator bench around a comparator
-model (sar_bench: 3680 trims over four seeds, no failure) and the Icarus reset test (sar_reset: 139
+model (sar_bench: 3936 trims over four seeds, no failure; the null DAC's code is checked against the
+bench's own rescale table at every strobe) and the Icarus reset test (sar_reset: 139
 output checks after EN falls and after its release, no unknown output). The kit's stock OpenROAD
 flow (sky130_fd_sc_hd, flow/run.sh) places and routes it with no violation, and the routed block is
 timed at the slow and fast corners with a 5% derate. The following table gives the flow's figures
@@ -352,9 +401,9 @@ timed at the slow and fast corners with a 5% derate. The following table gives t
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) |
 |---|---|---|
-| cells (flops), area without taps | 241 (36), 2286 um² | same layout |
-| worst setup slack | 97.67 ns | 99.13 ns |
-| worst hold slack | 0.63 ns | 0.16 ns |
+| cells (flops), area without taps | 473 (36), 4275 um² on a 100 x 100 um die | same layout |
+| worst setup slack | 98.51 ns | 99.45 ns |
+| worst hold slack | 0.65 ns | 0.16 ns |
 | violations: router DRC, GDS DRC, antenna, unrouted | 0 | 0 |
 
 ## 10 The drawn core
@@ -362,8 +411,8 @@ timed at the slow and fast corners with a 5% derate. The following table gives t
 far_core is drawn by `layout/far_core.tcl` (Magic, the kit's device generators, explicit wires): the
 squarer pair as common-centroid units in an isolated p-well, the translinear units and their copies
 in common-centroid rows with dummies, the averager quads common-centroid, mirror pairs
-interdigitated, guard rings around each row. The core measures 100.8 x 120.1 um (12,113 um²). DRC and
-LVS are clean in `signoff run signoff/far_core.toml`, and the extraction adds 1.13 pF of wiring
+interdigitated, guard rings around each row. The core measures 105.6 x 127.1 um (13,422 um²). DRC and
+LVS are clean in `signoff run signoff/far_core.toml`, and the extraction adds 1.14 pF of wiring
 capacitance in all.
 
 ![far_core, drawn](img/far_core_layout.png)
