@@ -77,7 +77,7 @@ def test_spread_too_few():
 
 def test_record_lists_misses():
     samples = [cm.Sample(1, 10.0, 4.0), cm.Sample(2, miss="no run"), cm.Sample(3, -10.0, -4.0)]
-    text = cm.record({CORNER: samples}, "test")
+    text = "\n".join(cm.record_lines({CORNER: samples}, "test"))
     assert "samples measured       2 of 3" in text
     assert "sample   2           no run" in text
     assert "     2  miss" in text
