@@ -134,8 +134,8 @@ pending list, and SIGNOFF FAIL that something failed that is not.
 | meas/ | measurement code (fits, admittance, loop gain, noise, saturation margins, search emulation), tested in tests/ |
 | model/ | the model of the resistor's errors (far_model.py) and noise (far_noise.py), with parameters from block benches |
 | flow/ | the search logic through the kit's stock OpenROAD flow (sky130_fd_sc_hd), slow and fast corners |
-| tools/ | setup.sh (what the commands install), gen_far_dac.py (writes cells/far_dac.spice), crossings.toml and sweep.sh (`make crossings`), model_yield.py (`make model-yield`), mc_trim_record.py (`make mc-trim-ff`, `make mc-trim-ss`), layout_png.py, plots.py |
-| runs/ | records of the make targets too long for CI: crossings.txt, model_yield.txt, mc_trim_ff_1v98_0C.txt (each written by its target) |
+| tools/ | setup.sh (what the commands install), gen_far_dac.py (writes cells/far_dac.spice), crossings.toml and sweep.sh (`make crossings`), model_yield.py (`make model-yield`), lever_table.py (`make lever-table`), mc_trim_record.py (`make mc-trim-ff`, `make mc-trim-ss`), cmp_mismatch.py (`make cmp-mismatch`), temp_drift.py (`make temp-drift`), record.py (the records' head), layout_png.py, plots.py |
+| runs/ | records of the make targets too long for CI, each written by its target: crossings.txt, model_yield_ss_1v62_70C.txt, model_yield_ff_1v98_0C.txt, lever_table.txt, mc_trim_ff_1v98_0C.txt, cmp_mismatch.txt, temp_drift.txt |
 | signoff/ | far.toml (benches, cells, own rows, faults), far_core.toml (the drawn core: DRC, LVS, core_alone on its extraction, faults F1 and F3), the locked limits files (equal copies), pending |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults F1-F5 in tests/faults/ |
 | doc/ | datasheet.md and its plots (img/, written by tools/plots.py), ports.md (block ports and the trim steering), design_review.rst (the review table) |

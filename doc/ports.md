@@ -20,7 +20,7 @@ order of its `.subckt` line.
 | far_null | N0 N1 N2 N3 N4 N5 XO YO IBN VDD VSS | the offset null: a floating current (31.5 - N) u, u = IBIAS/80 (12.5 nA), into XO and out of YO; N0 is the LSB; binary NMOS units steered between XO and YO above their cascodes, two matched PMOS half-sources of 31.5 u; no switch in the resistor's path |
 | far_tg | A B EN ENB VDD VSS | kit-device transmission gate between A and B, on while EN = 1 (ENB = 0) |
 | far_trimsw | X Y XG YG XO YO VTRIM_HI VTRIM_LO INA INB IREF TRIM TRIMB PH PHB NUL NULB FWD FWDB REV REVB VDD VSS | steering by state, see section 2; FWD, FWDB enable the straight pair of the reversing switch (XO to X, YO to Y), REV, REVB the crossed pair (XO to Y, YO to X) |
-| far_top | X Y IBIAS IREF VTRIM_HI VTRIM_LO CLK EN NEG DONE SAT CODE0 .. CODE5 NULL0 .. NULL5 VDD VSS | the whole IP; the search is an XSPICE d_cosim instance whose model card the deck gives; NEG high gives -R once DONE is high, and is ignored while EN is low or the trim runs |
+| far_top | X Y IBIAS IREF VTRIM_HI VTRIM_LO CLK EN NEG DONE SAT CODE0 .. CODE5 NULL0 .. NULL5 VDD VSS | the whole IP; the search is an XSPICE d_cosim instance whose model card the deck gives; NEG high gives -R once DONE is high, and is ignored while EN is low or the trim runs; NULL0 .. NULL5 carry far_null's code, the null's searched code rescaled by far_sar for CODE (N' = 31.5 + (N - 31.5) sqrt((38 + CODE)/70), rounded) |
 
 ## 2 Trim steering
 
