@@ -362,7 +362,13 @@ lever-table`` (runs/model_yield_*.txt, runs/lever_table.txt), each on this revis
      - the lever table: model_bend budgets the bend and G_X/G_Y − 1 by device at ss_1v62_70C and
        ff_1v98_0C; each lever's cost is core_ac's margin on the extracted core at ss_1v62_70C with the
        added gate capacitance at its node, and the model's yield with the lever's effect
-     - @R32@
+     - model_bend: G_X/G_Y − 1 is 1.85% sigma at ss_1v62_70C and 2.70% at ff_1v98_0C, led by the
+       copies and replicas (1.38, 2.09), the current pass's mirrors (0.95, 1.18) and T (0.79, 1.23).
+       Four times the copies' area costs 8.3 deg on the extraction for 0.85 of the spread, the
+       replicas at four times 10.9 deg, the mirrors at twice 1.2 deg for 0.93: none was built. The
+       balanced trim ranks first at no phase (0.999 and 0.929 at X) and is not built (listed). The
+       bend was cut by the pairs' operating point instead (0.60% FS sigma at ss_1v62_70C, from
+       1.11), with the extracted margin up from 61.7 to 64.2 deg and idd at tt 29.2 uA
    * - R33
      - a code predicted from separate block benches under one seed is not one chip
      - mc_trim runs each sample in one ngspice session on one netlist in far_top's order; its codes
@@ -388,7 +394,7 @@ lever-table`` (runs/model_yield_*.txt, runs/lever_table.txt), each on this revis
        2/0.3 cross pair through a preamp gain of 1.7 at ff; with the cross pair at 4/1 and the latch
        inputs at 8/2, th+ is 27.2 and 39.1 nA sigma at the two corners and every sample is measured;
        R carries (th+ − th−)/2, 3.3 and 5.0 nA sigma; halving the thresholds moves the model's yield
-       by @R35@
+       by +0.002 and +0.009 (0.971 and 0.845 against 0.969 and 0.836)
    * - R36
      - a null that follows IO through its bias cannot settle at one cycle a bit
      - far_sar rescales the null code with the trial code from a 64-entry table,
@@ -397,4 +403,6 @@ lever-table`` (runs/model_yield_*.txt, runs/lever_table.txt), each on this revis
        emulate it (meas/search.py); the null's switches settle in 0.10-0.18 us (row null_settle)
      - sar_bench 0 failures in 3936 trims (one table entry changed gives 382); the flow's die grew to
        100 x 100 um for the table and its multiplier (473 cells, setup 98.5 ns, hold 0.16 ns); the
-       lever table gives @R36@
+       lever table gives no gain on this core within the draws (0.969 and 0.836 at X
+       against 0.971 and 0.838 with the null held); on the previous core it gave +0.010 and +0.014,
+       which is why it was built

@@ -31,9 +31,9 @@ DRAW_SEED = 20240601
 CORES = 2
 OUT = "build/model_yield"
 RECORD = "runs/model_yield_{corner}.txt"
-# the mismatch row's last sign-off run (mc_trim, extracted core, before far_dac carried mult): 27 of
-# 30 samples at ss_1v62_70C, offset at X at code 32 sigma 145 nA untrimmed, 99 nA after trim
-MC_LAST = {"ss_1v62_70C": (27, 30, 145, 99)}
+# the mismatch row in the sign-off run of this revision (mc_trim, extracted core): 30 of 30 samples
+# at ss_1v62_70C, offset at X at code 32 sigma 107 nA untrimmed, 100 nA after trim
+MC_LAST = {"ss_1v62_70C": (30, 30, 107, 100)}
 GROUPS = {"squarer": "sq_", "dac": "dac_", "pass stage": "pc_", "null": "null_", "comparator": "th_"}
 HIST_EDGES = np.arange(186.0, 214.5, 1.0)        # kOhm
 
@@ -258,8 +258,10 @@ def record_lines(corner, params, figs, lost, draws, trims, failed, sample_trims,
     lines += ["", "## Against the transistors"]
     if corner in MC_LAST:
         mc_pass, mc_n, mc_off, mc_trim_off = MC_LAST[corner]
-        lines += [f"mc_trim (last sign-off run before far_dac carried mult, extracted core): {mc_pass} of {mc_n} = {mc_pass / mc_n:.3f}",
-                  f"P(<= {mc_pass} of {mc_n} | model yield {y_x:.3f}) = {binom_cdf(mc_pass, mc_n, y_x):.3f}"]
+        lines += [f"mc_trim (sign-off run of this revision, extracted core): {mc_pass} of {mc_n} = {mc_pass / mc_n:.3f}",
+                  f"P(<= {mc_pass} of {mc_n} | model yield {y_x:.3f}) = {binom_cdf(mc_pass, mc_n, y_x):.3f}",
+                  f"P(>= {mc_pass} of {mc_n} | model yield {y_x:.3f}) = "
+                  f"{1 - (binom_cdf(mc_pass - 1, mc_n, y_x) if mc_pass > 0 else 0):.3f}"]
     else:
         lines.append(f"no sign-off row at {corner}; mc_trim's record at this corner is runs/mc_trim_{corner}.txt")
     lines += [

@@ -49,7 +49,7 @@ tt_1v80_27C, ss_1v62_0C, ss_1v62_70C, ff_1v98_0C unless a corner is named.
 | idd: supply current after trim, tt | <= 30 uA | 29.2 uA, met (core 22.0, DAC 3.6, bias 3.7, null 1.0) | extracted core, trim.sp; blocks from core_dc and null |
 | startup: bias settled after the supply ramp | <= 10 us | 3.0-8.9 us, met | extracted core, startup.sp |
 | linearity: deviation over ±200 mV at the trimmed code | <= 1% FS | 0.11-0.30%, met | extracted core, core_dc.sp |
-| linearity of the core alone (far_core.toml) | <= 1% FS | @CORE_ALONE@ | extracted core, core_alone.sp |
+| linearity of the core alone (far_core.toml) | <= 1% FS | 0.11-0.32%, met; DRC and LVS clean, 105.6 x 127.1 um | extracted core, core_alone.sp |
 | bandwidth: \|Y\| departure up to 200 kHz, 0 and ±150 mV | <= 1 dB | 0.007-0.010 dB, met (1 dB point >= 2.16 MHz) | extracted core, core_ac.sp |
 | stability: phase margin on 1 pF | >= 60 deg | 64.2-65.2 deg, met | extracted core, core_ac.sp |
 | mismatch_trim: 30 samples at ss_1v62_70C within ±4%, linearity < 2% | >= 0.966 | 1.000 (30 of 30), met; R at X −3.8 to +3.0%, at Y −1.2 to +0.9% | extracted core, mc_trim |
@@ -81,8 +81,8 @@ resistor at code 32 is 218.6 kOhm mean with 5.2 kOhm sigma (207.3-229.5 kOhm); i
 v = 0 has a sigma of 107 nA untrimmed and 100 nA at X after the null and the trim (24 nA at Y, which
 the null reads); R after trim is 199.5 kOhm mean with 2.0% sigma at X (192.3-206.0 kOhm) and 199.2
 kOhm with 0.5% sigma at Y; linearity 0.39% mean, 0.97% worst. No search ends at a rail (codes 37-53).
-The model's 1000 draws (make model-yield) give a yield at X of @SSX@ at ss_1v62_70C and 0.836 at
-ff_1v98_0C (at Y @SSY@ and 0.976), and mc_trim's 30 samples at ff_1v98_0C (make mc-trim-ff) pass
+The model's 1000 draws (make model-yield) give a yield at X of 0.969 at ss_1v62_70C and 0.836 at
+ff_1v98_0C (at Y 1.000 and 0.976), and mc_trim's 30 samples at ff_1v98_0C (make mc-trim-ff) pass
 @FF@: the difference of the terminals' gains still leads there, and is listed.
 
 The sign-off run ends SIGNOFF OPEN for far (everything that failed is on the pending list) and SIGNOFF

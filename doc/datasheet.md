@@ -84,9 +84,9 @@ code 32, where the null searched). The null's switches settle in 0.10-0.18 us (r
 before each strobe. DONE rises at the 32nd rising edge after EN (31.0 us). SAT is 1 when the null,
 either search or the mean ends at 0 or 63. NULL (the null DAC's code) and CODE hold until EN falls.
 The resistance holds at the temperature where the trim ran. With the code held, R moves by
-−5.8% at 0 C and +8.5% at 70 C from a trim at 27 C (tt_1v80_27C, about +2000 ppm/K; `make
-temp-drift`, runs/temp_drift.txt, core rig with the extracted core), because K falls with mobility
-and IO does not follow it.
+−4.4% at 0 C and +6.5% at 70 C from a trim at 27 C (tt_1v80_27C, about +1550 ppm/K; `make
+temp-drift`, runs/temp_drift.txt, core rig with the extracted core; −5.8% and +8.5% before the
+averager's pairs were centred), because K falls with mobility and IO does not follow it.
 
 ### 3.3 Negative-resistance mode
 
@@ -124,7 +124,7 @@ extracted layout or the model.
 | supply current after trim | v = 0 | 28.5 | 29.2 | 30.4 | uA | ≤ 30 at tt | trim, extracted core |
 | start-up of the bias | 10 us supply ramp, to 1% | 3.0 | 3.8 | 8.9 | us | ≤ 10 | startup, extracted core |
 | linearity | ±200 mV, code for 200 kOhm | 0.11 | 0.21 | 0.30 | % FS | ≤ 1 | core_dc, extracted core |
-| linearity of the core alone | ±200 mV, IO for 200 kOhm | @CA_MIN@ | @CA_TYP@ | @CA_MAX@ | % FS | ≤ 1 | core_alone (far_core.toml), extracted core |
+| linearity of the core alone | ±200 mV, IO for 200 kOhm | 0.11 | 0.22 | 0.32 | % FS | ≤ 1 | core_alone (far_core.toml), extracted core |
 | linearity over ±300 mV (stretch) | code for 200 kOhm | 0.91 | 1.96 | 3.28 | % FS | ≤ 1 | core_dc, extracted core |
 | departure of \|Y\| up to 200 kHz | v = 0, ±150 mV | 0.007 | 0.007 | 0.010 | dB | ≤ 1 | core_ac, extracted core |
 | 1 dB frequency of \|Y\| | worst bias | 2.16 | 2.56 | 2.56 | MHz | | core_ac, extracted core |
@@ -233,9 +233,28 @@ change's effect on the two spreads. The following table summarises it.
 
 | lever | phase (deg) | supply (uA) | yield at X (Y), ss_1v62_70C | yield at X (Y), ff_1v98_0C |
 |---|---|---|---|---|
-@LEVER_ROWS@
+| as built | 0 | 0 | 0.969 (1.000) | 0.836 (0.976) |
+| T_OUT copies NXB, NYA, PB, QA at 4x area | −8.3 | 0 | 0.988 (1.000) | 0.890 (0.978) |
+| T replicas PA, QB at 4x area | −10.9 | 0 | 0.975 (1.000) | 0.867 (0.978) |
+| current-pass PMOS mirrors at 2x area | −1.2 | 0 | 0.975 (1.000) | 0.858 (0.978) |
+| current-pass PMOS mirrors at 4x area | −3.4 | 0 | 0.981 (1.000) | 0.865 (0.978) |
+| averager tails at 4x area (drains not counted) | 0.0 | 0 | 0.969 (1.000) | 0.853 (0.981) |
+| averager PMOS mirror at 2x area | −1.5 | 0 | 0.970 (1.000) | 0.849 (0.978) |
+| level-shifting mirror at 4x area | −0.2 | 0 | 0.969 (1.000) | 0.847 (0.979) |
+| the null held through the searches (no rescale table) | 0 | 0 | 0.971 (1.000) | 0.838 (0.977) |
+| balanced trim: search − on XO, a null for each side (not built) | 0 | 0 (est.) | 0.999 (0.997) | 0.929 (0.960) |
+| balanced trim and the averager tails at 4x area | 0.0 | 0 (est.) | 0.999 (0.997) | 0.957 (0.965) |
 
-@LEVER_TEXT@
+The difference of the terminals' gains leads at both corners (1.85% sigma at ss_1v62_70C and 2.70%
+at ff_1v98_0C by model_bend), from the devices that serve one terminal only: the T_OUT copies and
+the T replicas (1.38 and 2.09%), the current pass's PMOS mirrors (0.95 and 1.18%) and T itself (0.79
+and 1.23%). Area there costs phase on the extracted core: four times the copies' area takes 8.3 deg
+of the 64.2 and still leaves ff_1v98_0C at 0.890, so no area lever was built. The balanced trim
+halves what each terminal carries at no cost in phase: it gives 0.999 and 0.929 at X, and 0.957 at
+ff_1v98_0C with the averager tails at four times their area. It is the route the table ranks first
+and is not built in this revision (listed in `signoff/pending`). On this core the null's rescale
+gains nothing within the draws (0.969 against 0.971 with the null held at ss_1v62_70C, 0.836 against
+0.838 at ff_1v98_0C); it was built when the previous core's table gave it +0.010 and +0.014.
 
 ### 5.4 The comparator under mismatch
 
