@@ -82,8 +82,9 @@ v = 0 has a sigma of 107 nA untrimmed and 100 nA at X after the null and the tri
 the null reads); R after trim is 199.5 kOhm mean with 2.0% sigma at X (192.3-206.0 kOhm) and 199.2
 kOhm with 0.5% sigma at Y; linearity 0.39% mean, 0.97% worst. No search ends at a rail (codes 37-53).
 The model's 1000 draws (make model-yield) give a yield at X of 0.969 at ss_1v62_70C and 0.836 at
-ff_1v98_0C (at Y 1.000 and 0.976), and mc_trim's 30 samples at ff_1v98_0C (make mc-trim-ff) pass
-@FF@: the difference of the terminals' gains still leads there, and is listed.
+ff_1v98_0C (at Y 1.000 and 0.976), and mc_trim's 30 samples at ff_1v98_0C (make mc-trim-ff) pass 14
+of 30: 12 are misses of the bench's repeat check (its sweeps are still sized for the DAC's former
+range) and 4 miss on R at X, where the difference of the terminals' gains leads. Both are listed.
 
 The sign-off run ends SIGNOFF OPEN for far (everything that failed is on the pending list) and SIGNOFF
 PASS for far_core (DRC, LVS, the core's own linearity, faults F1 and F3). Faults F2 (a DAC weight

@@ -197,7 +197,14 @@ a search at code 63.
 ### 5.2 The fast corner
 
 mc_trim's 30 samples were also run at ff_1v98_0C, a record too long for CI (`make mc-trim-ff`,
-tools/mc_trim_record.py, runs/mc_trim_ff_1v98_0C.txt, extracted core): @FF_TEXT@
+tools/mc_trim_record.py, runs/mc_trim_ff_1v98_0C.txt, extracted core): 14 of 30 samples pass. 12 samples are misses of the bench, not
+of the trim: the repeat at the predicted codes differs from the prediction by 0.110-0.154 nA, over
+its 0.1 nA limit. The core's sweeps span ±0.6 uA about code 32, sized for the DAC's former 1 uA
+nominal, so at the halved range and the fast corner's low codes (5-19) the 13-point interpolation is
+coarse; at ss_1v62_70C the repeat stays within 0.010-0.047 nA. Of the 18 samples measured, 14 pass
+and 4 miss on R at X (−5.2%, −5.0%, −4.7%, +4.4%), while R at Y lies within −1.7 and +2.2% in all 18:
+the difference of the terminals' gains, 2.70% sigma at this corner, is what X carries. Both misses
+are listed in `signoff/pending`.
 
 The histograms show R after trim at X and at Y at both corners, with the model's 1000 draws (section
 5.3) scaled to the samples.
@@ -220,9 +227,22 @@ draws with the transistors' samples.
 
 | figure | ss_1v62_70C, model | ss_1v62_70C, mc_trim | ff_1v98_0C, model | ff_1v98_0C, mc_trim |
 |---|---|---|---|---|
-@YIELD_ROWS@
+| share within ±4% with linearity < 2%, at X | 0.969 (0.956-0.978) | 1.000 (30 of 30) | 0.836 (0.812-0.858) | 14 of 30 (14 of the 18 measured) |
+| the same at Y | 1.000 | 1.000 | 0.976 | 18 of the 18 measured |
+| misses on R at X, on linearity | 31, 0 | 0, 0 | 133, 33 | 4, 0 (12 not taken) |
+| R after trim at X, mean and sigma (kOhm) | 199.4, 3.66 | 199.5, 4.07 | 199.0, 5.42 | 198.0, 5.9 |
+| R after trim at Y, mean and sigma (kOhm) | 199.5, 1.00 | 199.2, 1.01 | 199.2, 1.47 | 199.1, 1.6 |
+| linearity after trim at X, mean (% FS) | 0.46 | 0.39 | 0.90 | 0.88 |
+| offset after trim at X, at Y, sigma (nA) | 128, 24 | 100, 24 | 130, 29 | 94, 24 |
+| a search at code 0 or 63 | 0.4% | none | 1.5% | 1 of 18 |
 
-@YIELD_TEXT@
+At the mismatch row's corner the model gives 0.969 and the transistors pass 30 of 30, which the
+model's yield makes a 0.39 chance; at the fast corner the model gives 0.836 and the transistors'
+measured samples 14 of 18. At both corners R at Y stays within ±4% in every sample and nearly every
+draw, and R at X carries the difference of the terminals' gains, which is larger at ff_1v98_0C (2.70%
+sigma) than at ss_1v62_70C (1.85%). The yield at X misses the 0.98 aim at both corners, and the
+records are listed in `signoff/pending` with their attempts (far_dac drawn as 63 units: 0.909 to
+0.913; the null rescaled: 0.922; the averager's pairs centred: 0.969, all at ss_1v62_70C).
 
 The lever table (`make lever-table`, tools/lever_table.py, runs/lever_table.txt) ranks what remains.
 model_bend budgets the bend and the terminals' gain difference G_X/G_Y − 1 by device at both
