@@ -327,3 +327,13 @@ Each failure met while designing, with its cause and fix. Runs are schematic unl
 - **The centred squarer costs linearity over ±300 mV:** its Vb falls to 0.21 V at tt, so the
   stretch row linearity_300 went from 0.32-0.96% to 0.91-3.28% (worst at ff_1v98_0C). Not mended:
   listed.
+- **mc_trim's repeat missed at ff_1v98_0C after the DAC's nominal was halved:** 12 of 30 samples
+  there differ from the prediction by 0.110-0.154 nA at the repeat (limit 0.1 nA), so the bench
+  cannot take them. Cause: the core's sweeps still span ±0.6 uA about code 32, sized for the former
+  1 uA nominal; at the halved range and the fast corner's low codes the 13 points at 100 nA are
+  coarse for the cubic interpolation. At ss_1v62_70C the repeat stays within 0.047 nA. Not mended in
+  this revision: the sweep is to be fitted to the DAC's range (listed).
+- **The null's rescale lost its gain on the centred core:** the lever table gave it +0.010 and
+  +0.014 at X on the previous core (ss_1v62_70C, ff_1v98_0C); on the centred core the null held
+  through the searches gives 0.971 and 0.838 against 0.969 and 0.836 rescaled, the same within the
+  draws. Kept, since it costs only logic and the sign-off ran with it.
