@@ -30,7 +30,7 @@ def test_figure():
     assert cm.figure(text, "cmp_th_minus_na") == 12.0
     for bad in ("", "cmp_th_plus_na = x\n", "cmp_th_plus_na = nan\n",
                 "cmp_th_plus_na = 1\ncmp_th_plus_na = 2\n"):
-        with pytest.raises(cm.RecordError):
+        with pytest.raises(cm.MeasureError):
             cm.figure(bad, "cmp_th_plus_na")
 
 

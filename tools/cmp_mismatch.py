@@ -7,8 +7,6 @@ thresholds is a miss: it is listed with its reason and the run exits 1."""
 from __future__ import annotations
 
 import argparse
-import math
-import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -17,9 +15,13 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches" / "model"))
 
 import record  # noqa: E402
+from meas.fit import MeasureError  # noqa: E402
+from run import figure  # noqa: E402  (the model benches' reader of "NAME = number")
 
 # ---- settings ----------------------------------------------------------------
 CORNERS = ("ss_1v62_70C", "ff_1v98_0C")
@@ -44,20 +46,6 @@ class Sample:
 
 # ---- one sample's figures ------------------------------------------------------
 
-def figure(text: str, name: str) -> float:
-    """The one line "NAME = number" of a command.log; none, two or a non-number fails."""
-    hits = re.findall(rf"^{re.escape(name)} = (\S+)$", text, flags=re.M)
-    if len(hits) != 1:
-        raise RecordError(f"{name} found {len(hits)} times")
-    try:
-        v = float(hits[0])
-    except ValueError:
-        raise RecordError(f"{name} is not a number: {hits[0]!r}") from None
-    if not math.isfinite(v):
-        raise RecordError(f"{name} is not finite")
-    return v
-
-
 def miss_reason(folder: Path) -> str:
     """The comparator deck's own error line, else the command's last line."""
     for name in ("cmp.log", "command.log"):
@@ -81,7 +69,7 @@ def read_sample(folder: Path, index: int) -> Sample:
     text = log.read_text(errors="replace")
     try:
         s.th_plus, s.th_minus = (figure(text, n) for n in FIGURES)
-    except RecordError as e:
+    except MeasureError as e:
         s.th_plus = s.th_minus = None
         s.miss = f"{e}: {miss_reason(folder)}"
     return s
